@@ -1,0 +1,169 @@
+#!/usr/bin/env bash
+# Known-answer tests of the per-cycle readout
+set -u
+tool=${1:?cycles binary}
+work=${2:?scratch folder}
+mkdir -p "$work"
+failures=0
+
+fail() {
+  echo "FAIL: $*"
+  failures=$((failures + 1))
+}
+
+# figure NAME from a readout's output
+figure() {
+  awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }'
+}
+
+near() {
+  awk -v a="$1" -v b="$2" -v tol="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= tol) }'
+}
+
+# Waveform writer. Each signal is a list of rising and falling times with
+# 10 ps edges, sampled every 5 ps; the current column carries rectangular
+# pulses given as start, width and amplitude.
+write_wave() {
+  local file=$1 stop=$2
+  shift 2
+  awk -v stop="$stop" -v spec="$*" '
+    # signals are read with a cursor each, since time only grows
+    function level(i, t,   v, e) {
+      while (cursor[i] + 2 <= count[i] && t >= edge[i, cursor[i] + 2]) cursor[i] += 2
+      v = 0
+      if (cursor[i] + 1 <= count[i]) {
+        e = edge[i, cursor[i]]
+        if (t >= e + 10e-12) v = 1.8
+        else if (t > e) v = 1.8 * (t - e) / 10e-12
+        e = edge[i, cursor[i] + 1]
+        if (t >= e + 10e-12) v = 0
+        else if (t > e && v > 0) v = 1.8 * (1 - (t - e) / 10e-12)
+      }
+      return v
+    }
+    function current(i, t,   k, s) {
+      s = 0
+      for (k = 1; k + 2 <= count[i]; k += 3)
+        if (t >= edge[i, k] && t < edge[i, k] + edge[i, k + 1]) s += edge[i, k + 2]
+      return s
+    }
+    BEGIN {
+      n = split(spec, fields, " ")
+      for (i = 1; i <= n; i++) {
+        split(fields[i], kv, "=")
+        names[i] = kv[1]
+        count[i] = split(kv[2], parts, ",")
+        for (k = 1; k <= count[i]; k++) edge[i, k] = parts[k] + 0
+        cursor[i] = 1
+      }
+      line = "time"
+      for (i = 1; i <= n; i++) line = line " " names[i]
+      print line
+      for (t = 0; t <= stop + 1e-15; t += 5e-12) {
+        line = sprintf("%.6e", t)
+        for (i = 1; i <= n; i++)
+          line = line sprintf(" %.6e", names[i] == "i" ? current(i, t) : level(i, t))
+        print line
+      }
+    }' > "$file"
+}
+
+# edges: ref every 20 ns from 10 ns; pha/phb pulses 2.5 ns wide, phb 0.8 ns later
+edges() {
+  awk -v n="$1" -v offsets="$2" -v late="${3:-0.8e-9}" -v width="${4:-2.5e-9}" -v swapped="${5:-}" '
+    BEGIN {
+      split(offsets, off, ",")
+      split(swapped, sw, ",")
+      for (k = 0; k < n; k++) {
+        r = 10e-9 + 20e-9 * k
+        o = (k + 1) in off ? off[k + 1] : 0
+        ref = ref (k ? "," : "") sprintf("%.6e,%.6e", r, r + 10e-9)
+        e0 = r + o; e1 = e0 + late
+        if ((k + 1) in sw && sw[k + 1] == 1) { t = e0; e0 = e1; e1 = t }
+        a = a (k ? "," : "") sprintf("%.6e,%.6e", e0, e0 + width)
+        b = b (k ? "," : "") sprintf("%.6e,%.6e", e1, e1 + width)
+      }
+      print "ref=" ref " pha=" a " phb=" b
+    }'
+}
+
+# lock: the worst of the last five cycles, given in both orders
+spec=$(edges 8 "300e-12,-200e-12,40e-12,-25e-12,10e-12,-5e-12,3e-12,-2e-12")
+write_wave "$work/lock1.txt" 170e-9 $spec
+out=$("$tool" lock "$work/lock1.txt" --ref ref --a pha --b phb --vth 0.9 --period 20e-9 --last 5)
+near "$(echo "$out" | figure phase_err_ps)" 25 0.5 || fail "lock worst late in the window: $out"
+near "$(echo "$out" | figure phase_err_first_ps)" 300 0.5 || fail "lock first error: $out"
+
+spec=$(edges 8 "300e-12,-200e-12,-2e-12,3e-12,-5e-12,10e-12,-25e-12,40e-12")
+write_wave "$work/lock2.txt" 170e-9 $spec
+out=$("$tool" lock "$work/lock2.txt" --ref ref --a pha --b phb --vth 0.9 --period 20e-9 --last 5)
+near "$(echo "$out" | figure phase_err_ps)" 40 0.5 || fail "lock worst at the end of the window: $out"
+
+# lock: the earlier edge counts whichever output carries it
+spec=$(edges 8 "0,0,0,0,0,0,-30e-12,20e-12" 0.8e-9 2.5e-9 "0,1,0,1,0,1,1,0")
+write_wave "$work/lock3.txt" 170e-9 $spec
+out=$("$tool" lock "$work/lock3.txt" --ref ref --a pha --b phb --vth 0.9 --period 20e-9 --last 3)
+near "$(echo "$out" | figure phase_err_ps)" 30 0.5 || fail "lock with swapped outputs: $out"
+
+# lock: a cycle with no divider edge fails
+write_wave "$work/lock4.txt" 170e-9 "ref=10e-9,20e-9,30e-9,40e-9,50e-9,60e-9,70e-9,80e-9,90e-9,100e-9" \
+  "pha=10e-9,12e-9,30e-9,32e-9,70e-9,72e-9" "phb=10.8e-9,12.8e-9,30.8e-9,32.8e-9,70.8e-9,72.8e-9"
+"$tool" lock "$work/lock4.txt" --ref ref --a pha --b phb --vth 0.9 --period 20e-9 --last 3 >/dev/null 2>&1 \
+  && fail "lock passed a cycle without a divider edge"
+
+# ten-cycle: ring clock at 1 ns, divider cycles 3, 3, 3, 4 ring periods wide, known charges
+ten_files() {
+  local name=$1 charges=$2 extra_a=${3:-} lengths=${4:-20,20,20,20,20,20,20,20}
+  local ring="" div="" current="" t k
+  ring=$(awk 'BEGIN { for (k = 0; k < 190; k++) printf "%s%.6e,%.6e", (k ? "," : ""), k * 1e-9, k * 1e-9 + 0.5e-9 }')
+  div=$(awk -v lengths="$lengths" 'BEGIN {
+    n = split(lengths, len, ","); t = 9e-9
+    for (k = 1; k <= n; k++) { printf "%s%.6e,%.6e", (k > 1 ? "," : ""), t, t + 2e-9; t += len[k] * 1e-9 } }')
+  current=$(awk -v q="$charges" 'BEGIN {
+    n = split(q, c, ",")
+    for (k = 1; k <= n; k++) printf "%s%.6e,1e-9,%.6e", (k > 1 ? "," : ""), 10e-9 + 20e-9 * (k - 1), c[k] / 1e-9 }')
+  local pulses
+  pulses=$(edges 8 "0,0,0,0,0,0,0,0")
+  local a=${pulses#*pha=}; a=${a%% *}
+  [ -n "$extra_a" ] && a="$a,$extra_a"
+  a=$(echo "$a" | tr ',' '\n' | sort -g | paste -sd, -)
+  write_wave "$work/$name.txt" 175e-9 "${pulses%% pha=*}" "pha=$a" "phb=${pulses##*phb=}" "div=$div" "clk=$ring" "i=$current"
+}
+
+ten_args=(--ref ref --a pha --b phb --div div --clk clk --current i --vth 0.9 --period 20e-9 --start 5e-9)
+ten_files on "1e-15,1.2e-15,0.9e-15,1.1e-15,1e-15,1e-15,1e-15,1e-15"
+ten_files off "0,4e-15,8e-15,12e-15,0,4e-15,8e-15,12e-15"
+out=$("$tool" ten "$work/on.txt" "$work/off.txt" "${ten_args[@]}" --pattern 20,20,20,20)
+near "$(echo "$out" | figure cancel_db)" 32.04 0.05 || fail "cancel_db: $out"
+[ "$(echo "$out" | figure edge_faults)" = 0 ] || fail "edge faults on clean pulses: $out"
+[ "$(echo "$out" | figure clock_faults)" = 0 ] || fail "clock faults on clean pulses: $out"
+[ "$(echo "$out" | figure div_faults)" = 0 ] || fail "div faults on the right pattern: $out"
+near "$(echo "$out" | figure charge_03_off_fc)" 12 0.01 || fail "charge of cycle 3: $out"
+
+# the order of the two runs matters: DAC on first
+out=$("$tool" ten "$work/off.txt" "$work/on.txt" "${ten_args[@]}" --pattern 20,20,20,20)
+near "$(echo "$out" | figure cancel_db)" -32.04 0.05 || fail "cancel_db with the runs exchanged: $out"
+
+# a second edge on pha in one period, a cycle of the wrong length
+ten_files on_double "1e-15,1e-15,1e-15,1e-15,1e-15,1e-15,1e-15,1e-15" "55e-9,55.5e-9"
+out=$("$tool" ten "$work/on_double.txt" "$work/off.txt" "${ten_args[@]}" --pattern 20,20,20,20)
+[ "$(echo "$out" | figure edge_faults)" = 1 ] || fail "double edge not counted once: $out"
+[ "$(echo "$out" | figure clock_faults)" = 1 ] || fail "extra loop clock not counted once: $out"
+ten_files on_long "1e-15,1e-15,1e-15,1e-15,1e-15,1e-15,1e-15,1e-15" "" 20,20,21,19,20,20,20,20
+out=$("$tool" ten "$work/on_long.txt" "$work/off.txt" "${ten_args[@]}" --pattern 20,20,20,20)
+[ "$(echo "$out" | figure div_faults)" = 2 ] || fail "two wrong divider cycles not counted: $out"
+
+# inputs that must fail
+"$tool" lock "$work/none.txt" --ref ref --a pha --b phb --vth 0.9 --period 20e-9 --last 3 >/dev/null 2>&1 \
+  && fail "missing file passed"
+: > "$work/empty.txt"
+"$tool" lock "$work/empty.txt" --ref ref --a pha --b phb --vth 0.9 --period 20e-9 --last 3 >/dev/null 2>&1 \
+  && fail "empty file passed"
+sed '100s/.*/ 4.9e-10 0.0 1.8 x/' "$work/lock1.txt" > "$work/garbled.txt"
+"$tool" lock "$work/garbled.txt" --ref ref --a pha --b phb --vth 0.9 --period 20e-9 --last 5 >/dev/null 2>&1 \
+  && fail "garbled line passed"
+"$tool" lock "$work/lock1.txt" --ref ref --a pha --b nosuch --vth 0.9 --period 20e-9 --last 5 >/dev/null 2>&1 \
+  && fail "missing column passed"
+
+echo "cycles_failures = $failures"
+[ "$failures" = 0 ]
