@@ -105,6 +105,28 @@ Ports and contracts
 
 - CMOS buffer into 0.5 pF. ``en = 0`` holds ``out`` low.
 
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings that the specification's
+ranges allow: ss at -40 C, ff at 105 C and 1.71 V, ss with resistors and
+capacitors low, and ff with them high (``make crossing-BENCH CROSSING=NAME``,
+from ``bench/crossings.toml``, on the schematic).
+
+========================= ========= ========== ========= ==========
+Figure                    ss_cold   ff_hot_low ss_rc_low ff_rc_high
+========================= ========= ========== ========= ==========
+bias trim step, %         5.94      5.92       5.92      5.94
+bias start-up faults      0         0          0         0
+filter margin at 2.4 MHz  58.6 deg  61.8 deg   61.9 deg  58.6 deg
+========================= ========= ========== ========= ==========
+
+The first bias run at ff_hot_low counted one start-up fault (Vr of 57 mV with
+the bias off), which the ladder's pull-down now clears. The ring's crossings
+are reported with the ring, and the divider, retimer, pump, op-amp and output
+buffer sweeps have not been run at the crossings yet, which ``signoff/pending``
+lists.
+
 Recorded block sweeps
 ---------------------
 

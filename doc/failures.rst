@@ -230,3 +230,12 @@ Detectors and pump
   the first reference edge. The tuning deck also measured the ring too soon
   after park (0.977 V against 0.965 V settled in the loop), and now measures
   twelve periods from 8 ns on. The next run ended at 18 ps.
+
+Bias
+----
+
+- At ff, 105 C and 1.71 V the bias bench counted one start-up fault: with
+  ``en`` low, Vr stayed at 57 mV instead of below 50 mV. The ladder's top
+  switch (a 4 um pfet) leaks about 60 nA there into 900 kOhm. An nfet now
+  pulls the ladder's top to ground while the bias is off. At tt Vr is
+  unchanged (0.899 V), and the crossing run then gave no fault.

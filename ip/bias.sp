@@ -54,6 +54,7 @@ xmib_dump ib_dump vbp_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2
 
 * reference ladder, k VDD taps
 xmlad_en lad18 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.1% of the ladder
+xmlad_off lad18 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the ladder when off, against the top switch's leakage at ff and 105 C
 xrlad0 lad1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 $ 50 kOhm, equal units
 xrlad1 lad2 lad1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 $ 50 kOhm, equal units
 xrlad2 lad3 lad2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 $ 50 kOhm, equal units

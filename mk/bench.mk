@@ -16,3 +16,11 @@ $(addprefix bench-,$(SIGNOFF_BENCHES)): bench-%: all
 # full block sweeps, longer than CI allows
 $(addprefix bench-,$(BLOCK_BENCHES)): bench-%: all
 	signoff sim bench/blocks.toml $* --corner $(CORNER)
+
+# each block's shortest bench at one crossing: make crossing-bias CROSSING=ss_cold
+CROSSING ?= ss_cold
+CROSSING_BENCHES := vco drift bias filter_ac divider retimer pump opamp outbuf
+.PHONY: $(addprefix crossing-,$(CROSSING_BENCHES))
+
+$(addprefix crossing-,$(CROSSING_BENCHES)): crossing-%: all
+	signoff sim bench/crossings.toml $* --corner $(CROSSING)
