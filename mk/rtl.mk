@@ -1,15 +1,21 @@
-# Loop path logic, its testbench and the d_cosim library
+# Loop path and control logic, their testbenches and the d_cosim library
 
 RTL_LOOP := $(addprefix $(ROOT)/rtl/,mikal_loop.sv mikal_modulator.sv mikal_requantizer.sv \
 	mikal_dwa.sv mikal_lfsr.sv)
+RTL_CONTROL := $(addprefix $(ROOT)/rtl/,mikal_top.sv mikal_regs.sv mikal_sequencer.sv \
+	mikal_trim.sv mikal_sync.sv)
+RTL_TOP := $(RTL_CONTROL) $(RTL_LOOP)
 RTL_BENCH := $(ROOT)/tests/rtl/mikal_loop_tb.sv
+RTL_RESET_BENCH := $(ROOT)/tests/rtl/mikal_top_reset_tb.sv
+RTL_TOP_BENCH := $(ROOT)/tests/rtl/mikal_top_tb.sv
 RTL_BUILD := $(BUILD)/rtl
 COSIM_TOP := $(ROOT)/bench/cosim/mikal_loop_cosim.sv
 COSIM_BUILD := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_BUILD)/mikal_loop_cosim.so
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: rtl-lint rtl-test rtl-test-icarus rtl-test-verilator cosim cosim-smoke
+.PHONY: rtl-lint rtl-test rtl-test-icarus rtl-test-verilator rtl-test-reset rtl-test-top cosim \
+	cosim-smoke
 
 all: cosim
 test: rtl-test cosim-smoke
@@ -17,8 +23,9 @@ test: rtl-test cosim-smoke
 rtl-lint:
 	verilator --lint-only -Wall --top-module mikal_loop $(RTL_LOOP)
 	verilator --lint-only -Wall --top-module mikal_loop_cosim $(COSIM_TOP) $(RTL_LOOP)
+	verilator --lint-only -Wall --top-module mikal_top $(RTL_TOP)
 
-rtl-test: rtl-lint rtl-test-icarus rtl-test-verilator
+rtl-test: rtl-lint rtl-test-icarus rtl-test-verilator rtl-test-reset rtl-test-top
 
 # Icarus
 $(RTL_BUILD)/icarus/mikal_loop_tb.vvp: $(RTL_LOOP) $(RTL_BENCH)
@@ -39,6 +46,24 @@ $(RTL_BUILD)/verilator/mikal_loop_tb: $(RTL_LOOP) $(RTL_BENCH)
 rtl-test-verilator: $(RTL_BUILD)/verilator/mikal_loop_tb
 	$< | tee $(RTL_BUILD)/verilator.log
 	grep -qx 'failures = 0' $(RTL_BUILD)/verilator.log
+
+# Reset test of the top, Icarus
+$(RTL_BUILD)/icarus/mikal_top_reset_tb.vvp: $(RTL_TOP) $(RTL_RESET_BENCH)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+rtl-test-reset: $(RTL_BUILD)/icarus/mikal_top_reset_tb.vvp
+	vvp -n $< | tee $(RTL_BUILD)/reset.log
+	grep -qx 'failures = 0' $(RTL_BUILD)/reset.log
+
+# Registers and sequences of the top, Icarus
+$(RTL_BUILD)/icarus/mikal_top_tb.vvp: $(RTL_TOP) $(RTL_TOP_BENCH)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+rtl-test-top: $(RTL_BUILD)/icarus/mikal_top_tb.vvp
+	vvp -n $< | tee $(RTL_BUILD)/top.log
+	grep -qx 'failures = 0' $(RTL_BUILD)/top.log
 
 # d_cosim library
 cosim: $(COSIM_LIB)
