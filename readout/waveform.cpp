@@ -110,4 +110,18 @@ std::vector<double> resample(const Waveform& waveform, double start, double step
     return samples;
 }
 
+double uniform_rate(const Waveform& waveform, double tolerance) {
+    const std::vector<double>& time = waveform.time;
+    const double mean_step = (time.back() - time.front()) / static_cast<double>(time.size() - 1);
+    for (std::size_t k = 1; k < time.size(); ++k) {
+        const double step = time[k] - time[k - 1];
+        if (std::fabs(step - mean_step) > tolerance * mean_step) {
+            std::ostringstream text;
+            text << "sample " << k + 1 << " at " << time[k] << " s is off the uniform grid of " << mean_step << " s";
+            throw std::runtime_error(text.str());
+        }
+    }
+    return 1.0 / mean_step;
+}
+
 }  // namespace mikal

@@ -20,4 +20,9 @@ Waveform read_waveform(const std::string& path);
 // must lie within the waveform's time span.
 std::vector<double> resample(const Waveform& waveform, double start, double step, std::size_t count);
 
+// Sample rate of a record taken once a cycle (a sample index, not its time,
+// places it). Throws if any step differs from the mean by more than tolerance
+// (a share of the mean step).
+double uniform_rate(const Waveform& waveform, double tolerance);
+
 }  // namespace mikal
