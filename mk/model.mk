@@ -9,7 +9,7 @@ MODEL_VERILATED := $(MODEL_BUILD)/verilated
 MODEL_VERILATOR_ROOT = $(shell verilator --getenv VERILATOR_ROOT)
 MODEL_VERILATED_LIBS := $(MODEL_VERILATED)/libVmikal_top.a $(MODEL_VERILATED)/libverilated.a
 MODEL_HEADERS := $(wildcard $(ROOT)/model/*.hpp) $(ROOT)/readout/loop.hpp $(ROOT)/readout/parameters.hpp
-MODEL_LIBRARY := $(addprefix $(MODEL_BUILD)/,params.o ring.o filter.o logic.o model.o cases.o) \
+MODEL_LIBRARY := $(addprefix $(MODEL_BUILD)/,params.o ring.o filter.o logic.o model.o cases.o logic_cases.o) \
 	$(addprefix $(BUILD)/readout/,loop.o parameters.o)
 MODEL_LINK := $(MODEL_LIBRARY) $(MODEL_VERILATED_LIBS) -pthread
 

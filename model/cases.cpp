@@ -34,28 +34,6 @@ std::string quote(const std::string& text) {
     return quoted + "'";
 }
 
-// small-signal loop at the settled point: local ring gain from the tuning
-// table, trimmed pump current, and the divider and retimer delay
-Loop small_signal(const Model& model, double n, double vctrl) {
-    const Params& params = model.params();
-    const int band = model.logic().band;
-    Loop loop;
-    loop.kv = model.ring().slope(band, vctrl);
-    loop.f0 = model.ring().frequency(band, vctrl);
-    const double up = std::accumulate(params.unit_up.begin(), params.unit_up.end(), 0.0);
-    const double dn = std::accumulate(params.unit_dn.begin(), params.unit_dn.end(), 0.0);
-    loop.icp = model.pump_current_scale() * 0.5 * (up + dn);
-    loop.n = n;
-    loop.r1 = params.r1;
-    loop.c1 = params.c1;
-    loop.c2 = params.c2;
-    loop.r3 = params.r3;
-    loop.c3 = params.c3;
-    loop.opamp_gbw = params.opamp_gbw;
-    loop.delay = params.div_delay + params.retimer_latency / loop.f0;
-    return loop;
-}
-
 // Ring phase at every reference edge for a number of cycles, as the time error
 // of the output clock (s) against the ideal N x fref grid, mean removed
 std::vector<double> record_phase_error(Model& model, double n, int cycles) {
@@ -312,6 +290,26 @@ int noise_case(CaseContext& context) {
 
 }  // namespace
 
+Loop small_signal(const Model& model, double n, double vctrl) {
+    const Params& params = model.params();
+    const int band = model.logic().band;
+    Loop loop;
+    loop.kv = model.ring().slope(band, vctrl);
+    loop.f0 = model.ring().frequency(band, vctrl);
+    const double up = std::accumulate(params.unit_up.begin(), params.unit_up.end(), 0.0);
+    const double dn = std::accumulate(params.unit_dn.begin(), params.unit_dn.end(), 0.0);
+    loop.icp = model.pump_current_scale() * 0.5 * (up + dn);
+    loop.n = n;
+    loop.r1 = params.r1;
+    loop.c1 = params.c1;
+    loop.c2 = params.c2;
+    loop.r3 = params.r3;
+    loop.c3 = params.c3;
+    loop.opamp_gbw = params.opamp_gbw;
+    loop.delay = params.div_delay + params.retimer_latency / loop.f0;
+    return loop;
+}
+
 Ratio ratio_of(double n) {
     if (!(n >= 16.0 && n <= 24.0)) {
         throw std::runtime_error("N outside 16 to 24");
@@ -388,12 +386,16 @@ std::map<std::string, double> run_tool(const std::string& command) {
 }
 
 const std::map<std::string, CaseFunction>& case_table() {
-    static const std::map<std::string, CaseFunction> table = {
-        {"bandwidth", bandwidth_case},
-        {"spur", spur_case},
-        {"step", step_case},
-        {"noise", noise_case},
-    };
+    static const std::map<std::string, CaseFunction> table = [] {
+        std::map<std::string, CaseFunction> cases = {
+            {"bandwidth", bandwidth_case},
+            {"spur", spur_case},
+            {"step", step_case},
+            {"noise", noise_case},
+        };
+        cases.merge(logic_cases());
+        return cases;
+    }();
     return table;
 }
 

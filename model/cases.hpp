@@ -21,7 +21,11 @@ struct CaseContext {
     std::string readout;  // folder of the readout tools
     double n = 0.0;       // division ratio from the command line, 0 for the case's own
 
+    double drift = 0.0;   // measured supply and temperature drift from the command line, 0 if not given
+
     std::vector<std::pair<std::string, double>> figures;
+    bool checks = false;  // the case counts failed checks, which the run totals
+    int failures = 0;
     void figure(const std::string& name, double value) { figures.emplace_back(name, value); }
     std::string file(const std::string& name) const { return output + "/" + name; }
 };
@@ -29,6 +33,7 @@ struct CaseContext {
 // returns the number of targets or checks that did not give a result
 using CaseFunction = std::function<int(CaseContext&)>;
 const std::map<std::string, CaseFunction>& case_table();
+std::map<std::string, CaseFunction> logic_cases();
 
 // division ratio as the DIV register holds it
 struct Ratio {
@@ -47,6 +52,12 @@ struct LockResult {
 // Writes DIV and CTRL (with enable), then reads STATUS every 2 us until lock,
 // CAL_FAIL or the timeout.
 LockResult start_and_lock(Model& model, Ratio ratio, std::uint32_t ctrl, double timeout = 500e-6);
+
+struct Loop;
+
+// small-signal loop at the settled point: local ring gain from the tuning
+// table, trimmed pump current, and the divider and retimer delay
+Loop small_signal(const Model& model, double n, double vctrl);
 
 // vctrl averaged over whole reference periods
 double mean_vctrl(Model& model, int periods);

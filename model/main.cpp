@@ -18,12 +18,17 @@
 namespace {
 
 const char* const usage_text =
-    "usage: mikal_model --params FILE [--out DIR] [--readout DIR] [--n N] CASE...\n"
+    "usage: mikal_model --params FILE [--out DIR] [--readout DIR] [--n N] [--drift D] CASE...\n"
     "\n"
-    "Runs each CASE (bandwidth, spur, step, noise) on the parameter file and\n"
-    "prints its figures as 'name = value' lines. Files go to --out (.), and the\n"
-    "readout tools are taken from --readout (build/readout beside this program).\n"
-    "--n replaces the case's own division ratio.\n";
+    "Runs each CASE (bandwidth, spur, step, noise, or the logic bench: logic, or\n"
+    "one of its parts logic_startup, logic_bands, logic_trim, logic_no_band,\n"
+    "logic_div_errors, logic_div_change, logic_standby, logic_drift, logic_dac)\n"
+    "on the parameter file and prints its figures as 'name = value' lines. Files\n"
+    "go to --out (.), and the readout tools are taken from --readout (build/readout\n"
+    "beside this program). --n replaces the case's own division ratio. --drift is\n"
+    "the ring's measured supply and temperature drift as a fraction, for the logic\n"
+    "bench when the parameter file has no ring_drift. The logic bench prints a FAIL\n"
+    "line for each failed check and ends with 'failures = N'.\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -45,6 +50,7 @@ int run(int argc, char** argv) {
     std::string output = ".";
     std::string readout = program_folder() + "/../readout";
     double n = 0.0;
+    double drift = 0.0;
     std::vector<std::string> cases;
     for (int i = 1; i < argc; ++i) {
         const std::string argument = argv[i];
@@ -69,6 +75,12 @@ int run(int argc, char** argv) {
                 if (end == value.c_str() || *end != '\0' || !(n >= 16.0 && n <= 24.0)) {
                     throw UsageError("--n: a number from 16 to 24, not " + value);
                 }
+            } else if (argument == "--drift") {
+                char* end = nullptr;
+                drift = std::strtod(value.c_str(), &end);
+                if (end == value.c_str() || *end != '\0' || !(drift > 0.0 && drift < 2.0)) {
+                    throw UsageError("--drift: a fraction above 0 and below 2, not " + value);
+                }
             } else {
                 throw UsageError("unknown option " + argument);
             }
@@ -88,16 +100,23 @@ int run(int argc, char** argv) {
 
     const mikal::Params params = mikal::read_params(params_path);
     int misses = 0;
+    bool checks = false;
+    int failures = 0;
     for (const std::string& name : cases) {
         const std::clock_t start = std::clock();
-        mikal::CaseContext context{params, params_path, output, readout, n, {}};
+        mikal::CaseContext context{params, params_path, output, readout, n, drift, {}, false, 0};
         misses += mikal::case_table().at(name)(context);
+        checks = checks || context.checks;
+        failures += context.failures;
         for (const auto& [figure, value] : context.figures) {
             std::printf("%s = %.6g\n", figure.c_str(), value);
         }
         std::fprintf(stderr, "%s: %.1f CPU seconds\n", name.c_str(),
                      static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC);
         std::fflush(stdout);
+    }
+    if (checks) {
+        std::printf("failures = %d\n", failures);
     }
     return misses == 0 ? 0 : 1;
 }

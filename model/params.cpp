@@ -75,6 +75,10 @@ public:
         return found->second;
     }
 
+    bool has(const std::string& key) const {
+        return items_.count(key) != 0;
+    }
+
     const Item& single(const std::string& key) {
         const auto& list = repeated(key, 1);
         if (list.size() > 1) {
@@ -242,6 +246,9 @@ Params read_params(const std::string& path) {
         throw std::runtime_error(path + ": key 'ring_band': bands 0 and 31 are required");
     }
     params.ring_pn = reader.spectrum("ring_pn", true);
+    if (reader.has("ring_drift")) {
+        params.ring_drift = reader.positive("ring_drift");
+    }
 
     // divider and retimer
     params.div_delay = reader.positive("div_delay");

@@ -23,6 +23,7 @@ struct Params {
     std::vector<double> ring_vctrl;
     std::map<int, std::vector<double>> ring_band;
     SpectrumPoints ring_pn;
+    double ring_drift = 0.0;  // optional: largest frequency change over supply and temperature, a fraction
 
     double div_delay = 0.0;
     double retimer_latency = 0.0;

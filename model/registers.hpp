@@ -43,7 +43,15 @@ inline Status decode_status(std::uint32_t word) {
 }
 
 // sequencer states
+constexpr int state_off = 0;
+constexpr int state_bias = 1;
+constexpr int state_search = 2;
+constexpr int state_trim = 3;
+constexpr int state_close = 4;
 constexpr int state_run = 5;
+constexpr int state_enter = 6;
+constexpr int state_standby = 7;
+constexpr int state_wake = 8;
 constexpr int state_fail = 9;
 
 // DIV word of a division ratio, nint in 20:16 and the fraction in 15:0
