@@ -176,8 +176,10 @@ trim=$(awk -v t="$iunit" '
 
 # 3. the whole loop. Each transient is a deck of its own, because in a second
 # tran of one ngspice session the co-simulated logic no longer sees its static
-# settings. A short muted run finds the first retimed edge, then the loop runs
-# from the start with the reference placed to lead that edge. The op-amp
+# settings. A short muted run finds the second retimed edge, then the loop runs
+# from the start with the reference placed to lead that edge, and the pump
+# unmuted just before it. The first divider cycle after reset has its own
+# length, so its edge can sit a ring period away from the steady ones. The op-amp
 # leaves its preset with a glitch of about 0.4 V that lasts 20 ns, so the ring
 # stays parked and the divider in reset until that has passed.
 loop_deck() {
@@ -208,7 +210,7 @@ cload clkout 0 0.5p
 * loop logic
 $(logic_block "$nint" 0 1)
 
-* preset Vctrl on the integrator's output, C1's plate and the post filter
+* preset Vctrl on the integrator's output, C1's plate and the post filter, and the summing node at mid-supply
 .ic v(xana.xflt.out)=$vpreset v(xana.xflt.nz)=$vpreset v(vctrl)=$vpreset v(xana.xflt.sum)={vdd/2}
 .control
 set wr_singlescale
@@ -221,11 +223,11 @@ EOF
 
 loop_deck 52n "{vdd}" > find.sp <<EOF
 save v(ref) v(pha) v(phb)
-tran 2p 70n 0 20p
-meas tran ta when v(pha)=$half rise=1
-meas tran tb when v(phb)=$half rise=1
+tran 2p 100n 0 20p
+meas tran ta when v(pha)=$half rise=2
+meas tran tb when v(phb)=$half rise=2
 meas tran tr when v(ref)=$half rise=1
-let tref = min(ta, tb) - $lead - (tr - 52.02e-9)
+let tref = min(ta, tb) - 20e-9 - $lead - (tr - 52.02e-9)
 echo "tref_s = \$&tref"
 EOF
 spice find.sp
@@ -233,7 +235,7 @@ tref=$(figure tref_s find.log)
 stop=$(calc "$tref + $hold_after")
 from=$(calc "$stop - $last * 20e-9")
 
-loop_deck "$tref" "pwl(0 {vdd} $(calc "$tref - 2e-9") {vdd} $(calc "$tref - 1.95e-9") 0)" > loop.sp <<EOF
+loop_deck "$tref" "pwl(0 {vdd} $(calc "$tref + 18e-9") {vdd} $(calc "$tref + 18.05e-9") 0)" > loop.sp <<EOF
 save v(ref) v(pha) v(phb) v(vctrl) i(vdda)
 tran 2p $stop 0 20p
 meas tran iavg avg i(vdda) from=$from to=$stop
