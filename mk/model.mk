@@ -9,7 +9,7 @@ MODEL_VERILATED := $(MODEL_BUILD)/verilated
 MODEL_VERILATOR_ROOT = $(shell verilator --getenv VERILATOR_ROOT)
 MODEL_VERILATED_LIBS := $(MODEL_VERILATED)/libVmikal_top.a $(MODEL_VERILATED)/libverilated.a
 MODEL_HEADERS := $(wildcard $(ROOT)/model/*.hpp) $(ROOT)/readout/loop.hpp $(ROOT)/readout/parameters.hpp
-MODEL_LIBRARY := $(addprefix $(MODEL_BUILD)/,params.o ring.o filter.o logic.o model.o cases.o logic_cases.o) \
+MODEL_LIBRARY := $(addprefix $(MODEL_BUILD)/,params.o ring.o filter.o logic.o model.o cases.o logic_cases.o match_case.o) \
 	$(addprefix $(BUILD)/readout/,loop.o parameters.o)
 MODEL_LINK := $(MODEL_LIBRARY) $(MODEL_VERILATED_LIBS) -pthread
 
@@ -50,3 +50,5 @@ $(MODEL_BUILD)/model_test: $(ROOT)/tests/model/model_test.cpp $(MODEL_LIBRARY) $
 model-test: $(MODEL_BUILD)/mikal_model $(MODEL_BUILD)/model_test
 	$(MODEL_BUILD)/model_test $(ROOT)/tests/cases/model/params_tt.txt
 	bash $(ROOT)/tests/model/params.sh $(MODEL_BUILD)/mikal_model $(ROOT)/tests/cases/model $(MODEL_BUILD)/test-params
+	bash $(ROOT)/tests/model/match.sh $(MODEL_BUILD)/mikal_model $(ROOT)/tests/cases/model/params_tt.txt \
+		$(MODEL_BUILD)/test-match

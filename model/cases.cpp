@@ -392,6 +392,7 @@ const std::map<std::string, CaseFunction>& case_table() {
             {"spur", spur_case},
             {"step", step_case},
             {"noise", noise_case},
+            {"match", match_case},
         };
         cases.merge(logic_cases());
         return cases;

@@ -22,6 +22,9 @@ struct CaseContext {
     double n = 0.0;       // division ratio from the command line, 0 for the case's own
 
     double drift = 0.0;   // measured supply and temperature drift from the command line, 0 if not given
+    int band = -1;        // forced band and trim for the match case
+    int trim = -1;
+    std::string compare;  // the transistor run's phase errors for the match case
 
     std::vector<std::pair<std::string, double>> figures;
     bool checks = false;  // the case counts failed checks, which the run totals
@@ -34,6 +37,7 @@ struct CaseContext {
 using CaseFunction = std::function<int(CaseContext&)>;
 const std::map<std::string, CaseFunction>& case_table();
 std::map<std::string, CaseFunction> logic_cases();
+int match_case(CaseContext& context);
 
 // division ratio as the DIV register holds it
 struct Ratio {

@@ -18,7 +18,8 @@
 namespace {
 
 const char* const usage_text =
-    "usage: mikal_model --params FILE [--out DIR] [--readout DIR] [--n N] [--drift D] CASE...\n"
+    "usage: mikal_model --params FILE [--out DIR] [--readout DIR] [--n N] [--drift D]\n"
+    "                   [--band B --trim T --compare FILE] CASE...\n"
     "\n"
     "Runs each CASE (bandwidth, spur, step, noise, or the logic bench: logic, or\n"
     "one of its parts logic_startup, logic_bands, logic_trim, logic_no_band,\n"
@@ -28,7 +29,9 @@ const char* const usage_text =
     "beside this program). --n replaces the case's own division ratio. --drift is\n"
     "the ring's measured supply and temperature drift as a fraction, for the logic\n"
     "bench when the parameter file has no ring_drift. The logic bench prints a FAIL\n"
-    "line for each failed check and ends with 'failures = N'.\n";
+    "line for each failed check and ends with 'failures = N'. The match case\n"
+    "locks on the forced band and trim, repeats the phase step of the transistor\n"
+    "run whose per-cycle errors --compare names, and prints step_err_pct.\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -51,6 +54,9 @@ int run(int argc, char** argv) {
     std::string readout = program_folder() + "/../readout";
     double n = 0.0;
     double drift = 0.0;
+    int band = -1;
+    int trim = -1;
+    std::string compare;
     std::vector<std::string> cases;
     for (int i = 1; i < argc; ++i) {
         const std::string argument = argv[i];
@@ -81,6 +87,15 @@ int run(int argc, char** argv) {
                 if (end == value.c_str() || *end != '\0' || !(drift > 0.0 && drift < 2.0)) {
                     throw UsageError("--drift: a fraction above 0 and below 2, not " + value);
                 }
+            } else if (argument == "--band" || argument == "--trim") {
+                char* end = nullptr;
+                const long code = std::strtol(value.c_str(), &end, 10);
+                if (end == value.c_str() || *end != '\0' || code < 0 || code > 31) {
+                    throw UsageError(argument + ": a code from 0 to 31, not " + value);
+                }
+                (argument == "--band" ? band : trim) = static_cast<int>(code);
+            } else if (argument == "--compare") {
+                compare = value;
             } else {
                 throw UsageError("unknown option " + argument);
             }
@@ -104,7 +119,7 @@ int run(int argc, char** argv) {
     int failures = 0;
     for (const std::string& name : cases) {
         const std::clock_t start = std::clock();
-        mikal::CaseContext context{params, params_path, output, readout, n, drift, {}, false, 0};
+        mikal::CaseContext context{params, params_path, output, readout, n, drift, band, trim, compare, {}, false, 0};
         misses += mikal::case_table().at(name)(context);
         checks = checks || context.checks;
         failures += context.failures;
