@@ -1,4 +1,4 @@
-vco drift bench: frequency at fixed band over supply and temperature, and the tuning margin left after calibration
+vco drift bench: frequency of every band over supply and temperature, and the tuning left for the loop
 .options method=trap
 
 vdd vdd 0 {vdd}
@@ -46,7 +46,7 @@ let cpu0 = $sched
 setplot const
 let supply = vector(4)
 let temperature = vector(4)
-let targets = vector(2)
+let level = vector(3)
 let supply[0] = 1.71
 let supply[1] = 1.89
 let supply[2] = 1.71
@@ -55,17 +55,16 @@ let temperature[0] = -40
 let temperature[1] = -40
 let temperature[2] = 105
 let temperature[3] = 105
-let targets[0] = 1.2
-let targets[1] = 0.8
-let f09 = vector(128)*0
-let fband = vector(48)*0
+let level[0] = 0.4
+let level[1] = 0.9
+let level[2] = 1.4
+let fr = vector(384)*0
 let step_max = vector(4)*0
 let tcal = vector(2)*0
 let tper = vector(32)*0
-let chosen = vector(2)*0
 let tstart = 10e-9
 
-* Index of fband: 12*extreme + 6*band + 3*(0.4, 0.9, 1.4 V).
+* Index of fr: 96*extreme + 32*level + code, levels 0.4, 0.9 and 1.4 V.
 * Extremes: 1.71 V and 1.89 V at -40 C, then both at 105 C.
 let ext = 0
 while ext < 4
@@ -98,118 +97,45 @@ while ext < 4
     let code = code + 1
   end
 
-* all 32 codes at 0.9 V in one run, the band stepping every slot
+* all 32 codes in one run a level, the band stepping every slot
+* 0.9 V runs first and sets the periods. The 1.4 V run keeps them, which
+* only lengthens its slots, and the 0.4 V run stretches them by 1.35.
 * A period that starts 0.7 period after a band step is settled to 0.02 %.
 * Both edges are found again from well before them, because meas misplaces
 * a crossing that lies within a time step of its delay.
-  let tmax = tper[0]/55
-  let slot = 2.1*tper[31] + 0.25e-9
-  let tstop = tstart + 32*slot
-  let bit = 0
-  while bit < 5
-    let width = slot*(2^bit)
-    let period = 2*width
-    let delay = tstart + width
-    alter @vb{$&bit}[pulse] = [ 0 $&vsup $&delay 20p 20p $&width $&period ]
-    let bit = bit + 1
-  end
-  tran $&tmax $&tstop 0 $&tmax
-  set run = $curplot
-  setplot const
-  let code = 0
-  while code < 32
-    let tk = tstart + code*slot + 0.7*tper[code] + 0.15e-9
-    setplot $run
-    meas tran tra when v(xdut.a)=vh rise=1 td=$&tk > /dev/null
-    meas tran trb when v(xdut.b)=vh rise=1 td=$&tk > /dev/null
-    meas tran trc when v(xdut.c)=vh rise=1 td=$&tk > /dev/null
-    set node = a
-    let ta = tra
-    if trb < ta
-      set node = b
-      let ta = trb
-    end
-    if trc < ta
-      set node = c
-      let ta = trc
-    end
-    let t1 = ta - 0.4*tper[code]
-    let t2 = ta + 0.5*tper[code]
-    meas tran ta when v(xdut.$node)=vh rise=1 td=$&t1 > /dev/null
-    meas tran tb when v(xdut.$node)=vh rise=1 td=$&t2 > /dev/null
-    let f09[32*ext + code] = 1e-9/(tb - ta)
-    setplot const
-    let code = code + 1
-  end
-  destroy $run
-
-* largest band step at this extreme
-  let code = 0
-  while code < 31
-    let f_a = f09[32*ext + code]
-    let f_b = f09[32*ext + code + 1]
-    let st = (f_a - f_b)/f_b
-    if st > step_max[ext]
-      let step_max[ext] = st
-    end
-    let code = code + 1
-  end
-
-* bands nearest the targets at 0.9 V, chosen at the first extreme
-  if ext = 0
-    let i = 0
-    while i < 2
-      let err = 1e3
-      let code = 0
-      while code < 32
-        let e = abs(f09[code] - targets[i])
-        if e < err
-          let err = e
-          let chosen[i] = code
-        end
-        let code = code + 1
-      end
-      let i = i + 1
-    end
-  end
-  let i = 0
-  while i < 2
-    let code = chosen[i]
-    let fband[12*ext + 6*i + 1] = f09[32*ext + code]
-    let fband[12*ext + 6*i + 1 + 3] = f09[32*ext + code]
-    let i = i + 1
-  end
-
-* chosen bands at 0.4 and 1.4 V, one run per level with both bands
-  foreach lev 0 2
-    let vc = 0.4 + 0.5*$lev
+  foreach lev 1 2 0
+    let vc = level[$lev]
     alter vctl dc = $&vc
-    let code_a = chosen[0]
-    let code_b = chosen[1]
-    let per_a = 1.15*tper[code_a]
-    let per_b = 1.15*tper[code_b]
-    let slot = 2.1*per_b + 0.25e-9
-    let tswitch = tstart + slot
-    let tedge = tswitch + 20e-12
-    let tstop = tstart + 2*slot
-    let tmax = per_a/60
+    let stretch = 1
+    let fine = 1
+    if $lev = 0
+      let stretch = 1.35
+    end
+    if $lev = 2
+      let fine = 0.75
+    end
+    let code = 0
+    while code < 32
+      let tper[code] = stretch*tper[code]
+      let code = code + 1
+    end
+    let tmax = fine*tper[0]/55
+    let slot = 2.1*tper[31] + 0.25e-9
+    let tstop = tstart + 32*slot
     let bit = 0
     while bit < 5
-      let level_a = vsup*(floor(code_a/(2^bit)) % 2)
-      let level_b = vsup*(floor(code_b/(2^bit)) % 2)
-      alter @vb{$&bit}[pwl] = [ 0 $&level_a $&tswitch $&level_a $&tedge $&level_b ]
+      let width = slot*(2^bit)
+      let period = 2*width
+      let delay = tstart + width
+      alter @vb{$&bit}[pulse] = [ 0 $&vsup $&delay 20p 20p $&width $&period ]
       let bit = bit + 1
     end
     tran $&tmax $&tstop 0 $&tmax
     set run = $curplot
     setplot const
-    let i = 0
-    while i < 2
-      let per = per_a
-      if i = 1
-        let per = per_b
-      end
-      let tk = tstart + i*slot + 0.7*per + 0.15e-9
+    let code = 0
+    while code < 32
+      let tk = tstart + code*slot + 0.7*tper[code] + 0.15e-9
       setplot $run
       meas tran tra when v(xdut.a)=vh rise=1 td=$&tk > /dev/null
       meas tran trb when v(xdut.b)=vh rise=1 td=$&tk > /dev/null
@@ -224,28 +150,44 @@ while ext < 4
         set node = c
         let ta = trc
       end
-      let t1 = ta - 0.4*per
-      let t2 = ta + 0.5*per
+      let t1 = ta - 0.4*tper[code]
+      let t2 = ta + 0.5*tper[code]
       meas tran ta when v(xdut.$node)=vh rise=1 td=$&t1 > /dev/null
       meas tran tb when v(xdut.$node)=vh rise=1 td=$&t2 > /dev/null
-      let fband[12*ext + 6*i + $lev] = 1e-9/(tb - ta)
+      let fr[96*ext + 32*$lev + code] = 1e-9/(tb - ta)
+      if $lev = 1
+        let tper[code] = 1.02*(tb - ta)
+      end
       setplot const
-      let i = i + 1
+      let code = code + 1
     end
     destroy $run
+  end
+
+* largest band step at this extreme
+  let code = 0
+  while code < 31
+    let f_a = fr[96*ext + 32 + code]
+    let f_b = fr[96*ext + 32 + code + 1]
+    let st = (f_a - f_b)/f_b
+    if st > step_max[ext]
+      let step_max[ext] = st
+    end
+    let code = code + 1
   end
   let ext = ext + 1
 end
 
-* drift at 0.9 V
+* drift at 0.9 V: the widest spread of one band over the four extremes
 let drift_pct = 0
-let i = 0
-while i < 2
+let drift_band = 0
+let code = 0
+while code < 32
   let fmin = 1e3
   let fmax = 0
   let ext = 0
   while ext < 4
-    let f = fband[12*ext + 6*i + 1]
+    let f = fr[96*ext + 32 + code]
     if f < fmin
       let fmin = f
     end
@@ -255,79 +197,62 @@ while i < 2
     let ext = ext + 1
   end
   let d = 100*(fmax - fmin)/fmin
+  echo "band $&code drift $&d %"
   if d > drift_pct
     let drift_pct = d
+    let drift_band = code
   end
-  let i = i + 1
+  let code = code + 1
 end
 
-* margin: calibrated at one extreme, run at another
-* The search leaves the band up to half a step from the target, so the
-* target can lie half the largest step above or below the calibration
-* frequency. The operating extreme must still reach it within 0.4 to 1.4 V.
-let drift_margin_pct = 1e3
-let margin_up = vector(2) + 1e3
-let margin_down = vector(2) + 1e3
-let i = 0
-while i < 2
-  let cal = 0
-  while cal < 4
-    let half = step_max[cal]/2
-    let fc = fband[12*cal + 6*i + 1]
-    let op = 0
-    while op < 4
-      let up = 100*(fband[12*op + 6*i + 2]/(fc*(1 + half)) - 1)
-      let down = 100*(1 - fband[12*op + 6*i]/(fc*(1 - half)))
-      if up < margin_up[i]
-        let margin_up[i] = up
-      end
-      if down < margin_down[i]
-        let margin_down[i] = down
-      end
-      let op = op + 1
+* tuning of every band from 0.9 V, at every extreme
+let tune_up_min_pct = 1e3
+let tune_down_min_pct = 1e3
+let ext = 0
+while ext < 4
+  let code = 0
+  while code < 32
+    let f09 = fr[96*ext + 32 + code]
+    let up = 100*(fr[96*ext + 64 + code]/f09 - 1)
+    let down = 100*(1 - fr[96*ext + code]/f09)
+    if up < tune_up_min_pct
+      let tune_up_min_pct = up
     end
-    let cal = cal + 1
+    if down < tune_down_min_pct
+      let tune_down_min_pct = down
+    end
+    let code = code + 1
   end
-  if margin_up[i] < drift_margin_pct
-    let drift_margin_pct = margin_up[i]
-  end
-  if margin_down[i] < drift_margin_pct
-    let drift_margin_pct = margin_down[i]
-  end
-  let i = i + 1
+  let ext = ext + 1
+end
+
+* Each side must hold half the largest step (the search's offset), the
+* drift and 1 %, so a loop calibrated at any extreme stays locked.
+let half_step_max_pct = 50*vecmax(step_max)
+let tuning_need_pct = half_step_max_pct + drift_pct + 1
+let tuning_margin_pct = tune_up_min_pct - tuning_need_pct
+if tune_down_min_pct < tune_up_min_pct
+  let tuning_margin_pct = tune_down_min_pct - tuning_need_pct
 end
 
 * figures
-let band_1200 = chosen[0]
-let band_800 = chosen[1]
-let margin_1200_up_pct = margin_up[0]
-let margin_1200_down_pct = margin_down[0]
-let margin_800_up_pct = margin_up[1]
-let margin_800_down_pct = margin_down[1]
-let half_step_max_pct = 50*vecmax(step_max)
 echo "drift_pct = $&drift_pct"
-echo "drift_margin_pct = $&drift_margin_pct"
-echo "band_1200 = $&band_1200"
-echo "band_800 = $&band_800"
-echo "margin_1200_up_pct = $&margin_1200_up_pct"
-echo "margin_1200_down_pct = $&margin_1200_down_pct"
-echo "margin_800_up_pct = $&margin_800_up_pct"
-echo "margin_800_down_pct = $&margin_800_down_pct"
+echo "drift_band = $&drift_band"
 echo "half_step_max_pct = $&half_step_max_pct"
+echo "tune_up_min_pct = $&tune_up_min_pct"
+echo "tune_down_min_pct = $&tune_down_min_pct"
+echo "tuning_margin_pct = $&tuning_margin_pct"
 
-* frequencies for the record: extreme, band, then 0.4, 0.9 and 1.4 V in GHz
+* record: extreme, band, then 0.4, 0.9 and 1.4 V in GHz
 let ext = 0
 while ext < 4
   let vsup = supply[ext]
   let tc = temperature[ext]
-  let i = 0
-  while i < 2
-    let code = chosen[i]
-    let fa = fband[12*ext + 6*i]
-    let fb = fband[12*ext + 6*i + 1]
-    let fc = fband[12*ext + 6*i + 2]
-    echo "extreme $&vsup V $&tc C band $&code $&fa $&fb $&fc"
-    let i = i + 1
+  foreach code 0 8 16 24 31
+    let fa = fr[96*ext + $code]
+    let fb = fr[96*ext + 32 + $code]
+    let fc = fr[96*ext + 64 + $code]
+    echo "extreme $&vsup V $&tc C band $code $&fa $&fb $&fc"
   end
   let st = 100*step_max[ext]
   echo "extreme $&vsup V $&tc C largest step $&st %"
