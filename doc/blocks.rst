@@ -119,11 +119,15 @@ Figure                    ss_cold   ff_hot_low ss_rc_low ff_rc_high
 bias trim step, %         5.94      5.92       5.92      5.94
 bias start-up faults      0         0          0         0
 filter margin at 2.4 MHz  58.6 deg  61.8 deg   61.9 deg  58.6 deg
+ring range, GHz           0.479 to  0.776 to   0.770 to  0.402 to
+                          1.234     1.894      1.628     1.314
+ring least band overlap   10.6%     18.1%      8.6%      28.2%
 ========================= ========= ========== ========= ==========
 
 The first bias run at ff_hot_low counted one start-up fault (Vr of 57 mV with
-the bias off), which the ladder's pull-down now clears. The ring's crossings
-are reported with the ring, and the divider, retimer, pump, op-amp and output
+the bias off), which the ladder's pull-down now clears. The ring covers 0.8 to 1.2 GHz at every crossing, with thin margins where
+the MIM bank and the res_high_po reference move against each other (0.770 GHz
+at ss_rc_low, 1.314 GHz at ff_rc_high). The divider, retimer, pump, op-amp and output
 buffer sweeps have not been run at the crossings yet, which ``signoff/pending``
 lists.
 

@@ -91,6 +91,19 @@ Ring oscillator
 - In the bench, vectors made with ``let`` in a transient's plot vanish at the
   next ``tran``. State is kept in the const plot.
 
+- The ring drifted 58.6% at tt between -40 C at 1.71 V and 105 C at 1.89 V.
+  Its beta-multiplier current and its control current rose 64% and 35% from
+  -40 to 105 C, and the gate-capacitor bank moved light and heavy bands in
+  opposite directions. The fixed current is now the Vgs of a wide lvt nfet
+  over res_high_po, a long nfet on a supply tap takes current out as the
+  supply rises, and the band units are MIM capacitors behind nfet switches.
+  Drift is now 4.2%, 7.1% and 4.8% at tt, ss and ff, so ss still misses (three
+  attempts are recorded in ``doc/attempts/``).
+- The first drift attempt was sized in direct decks on ``sky130.lib.spice``
+  and missed on the combined models that the sign-off runs, whose temperature
+  behaviour differs. Direct decks now include the header that the sign-off
+  writes.
+
 Divider
 -------
 
