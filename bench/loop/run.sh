@@ -27,10 +27,11 @@ EOF
 }
 
 # ring frequency into the const vector $1, over twelve periods once the
-# ring has run for about 8 ns after park
+# ring has run for about 8 ns after park. The slowest bands at ss run near
+# 0.48 GHz, which needs 46 ns for 22 periods.
 ring_frequency() {
   cat <<EOF
-tran 20p 30n
+tran 20p 50n
 meas tran ta when v(ring)=$half rise=10
 meas tran tb when v(ring)=$half rise=22
 let const.$1 = 12 / (tb - ta)
