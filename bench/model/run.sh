@@ -1,0 +1,778 @@
+#!/usr/bin/env bash
+# Model parameters at this corner and sample, then the model's cases (bandwidth, spur and noise)
+set -euo pipefail
+
+. "$(dirname "$0")/../lib/common.sh"
+cd "$run"
+
+corner=${SIGNOFF_CORNER:?}
+temp=${SIGNOFF_TEMP:?}
+seed=${SIGNOFF_SEED:-0}
+model=$root/build/model/mikal_model
+model_cases=(bandwidth spur noise)
+
+# The loop bench calls this script with --params-only for its own copy of the
+# parameters, which its match with the model needs.
+params_only=0
+[ "${1:-}" = --params-only ] && params_only=1
+
+half=$(calc "$vdd / 2")
+fref=50e6
+target=1.1625e9
+nint=24
+vctrl_points="0.4 0.6 0.8 0.9 1.0 1.2 1.4"
+bands_low="0 4 8 12"
+bands_high="17 23 31"
+offsets="1e5 1e6 1e7"
+kick_charge=2e-15
+kick_count=30
+kick_spacing=4
+ref_pn=-150
+
+# The kit and blocks without KLU, which breaks .noise
+plain_models() {
+  models | grep -v '^\.options'
+}
+
+# A measure that fails prints a line and keeps going, so look for it
+measured() {
+  local log
+  for log in "$@"; do
+    if grep -q 'failed!' "${log%.sp}.log"; then
+      grep 'failed!' "${log%.sp}.log" | head -3 >&2
+      echo "a measure failed in ${log%.sp}.log" >&2
+      exit 1
+    fi
+  done
+}
+
+# band code $1 on the sources vb0..vb4
+band_code() {
+  local bit
+  for bit in 0 1 2 3 4; do
+    echo "alter vb$bit dc = $(( ($1 >> bit) & 1 ? 1 : 0 )) * $vdd"
+  done
+}
+
+# Ring as the loop loads it. The divider and retimer clock pins are a
+# capacitor here: with both blocks in reset they cost ten times the ring's own
+# time steps and move its frequency by under 0.1%.
+ring_circuit() {
+  cat <<EOF
+vdd vdd 0 {vdd}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vpark parksrc 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+rpark parksrc park 2k
+xvco vctrl b0 b1 b2 b3 b4 park ring vdd 0 vco
+xout ring vdd clkout vdd 0 outbuf
+cw_ring ring 0 12f
+cpins ring 0 14f
+cload clkout 0 0.5p
+EOF
+}
+
+# Ring tuning: a transient from the operating point for each Vctrl point, and
+# the frequency over five periods after 4 ns. Each point sets the step and
+# length of the next, faster one, so every point gets about 50 steps a period.
+tune_deck() {
+  local band point
+  cat <<EOF
+* ring frequency against band and Vctrl
+$(models)
+vctrl vctrl 0 0.4
+$(ring_circuit)
+.control
+save v(ring)
+let tstep = 20p
+let tstop = 18n
+EOF
+  for band in "$@"; do
+    band_code "$band"
+    echo "let const.tstep = 20p"
+    echo "let const.tstop = 18n"
+    for point in $vctrl_points; do
+      cat <<EOF
+setplot const
+alter vctrl dc = $point
+tran \$&tstep \$&tstop
+meas tran ta when v(ring)=$half rise=1 td=4n
+meas tran tb when v(ring)=$half rise=6 td=4n
+let f = 5 / (tb - ta)
+echo "tune $band $point \$&f"
+let const.tstep = (tb - ta) / 250
+let const.tstop = 4n + 1.4 * (tb - ta)
+EOF
+    done
+  done
+  printf '%s\n' .endc .end
+}
+tune_deck $bands_low > tune_low.sp
+tune_deck $bands_high > tune_high.sp
+
+# Pump: units at trim 16, each into its own ammeter at mid-supply. Path B
+# carries static up and dn levels for the unit currents, then path A takes one
+# zero-offset pulse pair from the detectors, which gives their reset overlap
+# and the net charge of the pair. The sixteen units are split over two decks,
+# because ngspice expands one deck of sixteen units and the detectors in more
+# time than two of eight.
+pump_deck() {
+  local first=$1 last=$(($1 + 7)) unit
+  cat <<EOF
+* pump units $first to $last, detector overlap and zero-offset charge
+$(models)
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vmid mid 0 {vdd/2}
+vsel sel 0 {vdd}
+vselb selb 0 0
+vupb upb 0 {vdd}
+vupbb upbb 0 0
+vdnb dnb 0 0
+vdnbb dnbb 0 {vdd}
+vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+vref refsrc 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 16n 0 16.04n {vdd})
+vpha phasrc 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 8n 0 8.04n {vdd})
+vphb phbsrc 0 pwl(0 {vdd} 6.86n {vdd} 6.9n 0 8.86n 0 8.9n {vdd})
+.subckt bench_inv a y vdd vss
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bench_inv
+xiref refsrc ref vddb 0 bench_inv
+xipha phasrc pha vddb 0 bench_inv
+xiphb phbsrc phb vddb 0 bench_inv
+cw_ref ref 0 15f
+cw_pha pha 0 4f
+cw_phb phb 0 4f
+xbias vdd 0 0 0 0 0 0 vdd vbn vbp ibop ibdump vr vdd 0 bias
+xmload_op ibop ibop 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmload_dump ibdump ibdump 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfd ref pha phb rst upa upa_b dna dna_b upx upx_b dnx dnx_b late vdd 0 pfd
+* route, and the other eight units' inputs at 3 fF each (AC at 1 GHz)
+cw_upa upa 0 74f
+cw_upa_b upa_b 0 74f
+cw_dna dna 0 74f
+cw_dna_b dna_b 0 74f
+cw_vbn vbn 0 50f
+cw_vbp vbp 0 50f
+EOF
+  for ((unit = first; unit <= last; unit++)); do
+    echo "xu$unit upa upa_b dna dna_b upb upbb dnb dnbb sel selb 0 out$unit mid vbn vbp vdd 0 cp_unit"
+    echo "vout$unit out$unit 0 {vdd/2}"
+  done
+  cat <<EOF
+.control
+let unit_up = vector(8)
+let unit_dn = vector(8)
+let vr = 0
+let charge = 0
+op
+$(for ((unit = first; unit <= last; unit++)); do echo "let const.unit_up[$((unit - first))] = -i(vout$unit)"; done)
+let const.vr = v(vr)
+alter vupb dc = 0
+alter vupbb dc = $vdd
+alter vdnb dc = $vdd
+alter vdnbb dc = 0
+op
+$(for ((unit = first; unit <= last; unit++)); do echo "let const.unit_dn[$((unit - first))] = i(vout$unit)"; done)
+alter vdnb dc = 0
+alter vdnbb dc = $vdd
+alter vsel dc = 0
+alter vselb dc = $vdd
+save v(upa) v(dna) $(for ((unit = first; unit <= last; unit++)); do printf 'i(vout%d) ' "$unit"; done)
+tran 20p 15n 0 100p
+meas tran up_on when v(upa)=$half rise=1 td=5n
+meas tran dn_on when v(dna)=$half rise=1 td=5n
+meas tran up_off when v(upa)=$half fall=1 td=5n
+meas tran dn_off when v(dna)=$half fall=1 td=5n
+let overlap = min(up_off, dn_off) - max(up_on, dn_on)
+echo "param detector_overlap \$&overlap"
+$(for ((unit = first; unit <= last; unit++)); do echo "meas tran q$unit integ i(vout$unit) from=5n to=15n"; echo "let const.charge = const.charge - q$unit"; done)
+setplot const
+echo "param unit_up \$&unit_up"
+echo "param unit_dn \$&unit_dn"
+echo "param vr \$&vr"
+echo "param pump_offset_charge \$&charge"
+.endc
+.end
+EOF
+}
+pump_deck 0 > pump_a.sp
+pump_deck 8 > pump_b.sp
+
+trim_deck() {
+  cat <<EOF
+* unit current against trim code, and the Vr taps
+$(models)
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+xmload_op ibop ibop 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmload_dump ibdump ibdump 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vsel0 vrsel0 0 0
+vsel1 vrsel1 0 0
+xbias vdd vrsel0 vrsel1 t0 t1 t2 t3 t4 vbn vbp ibop ibdump vr vdd 0 bias
+xup vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 oup mid vbn vbp vdd 0 cp_unit
+xdn 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 odn mid vbn vbp vdd 0 cp_unit
+vup_out oup 0 {vdd/2}
+vdn_out odn 0 {vdd/2}
+.control
+let trim = vector(32)
+let code = 0
+repeat 32
+  alter vt0 dc = $vdd * (const.code - 2 * floor(const.code / 2))
+  alter vt1 dc = $vdd * (floor(const.code / 2) - 2 * floor(const.code / 4))
+  alter vt2 dc = $vdd * (floor(const.code / 4) - 2 * floor(const.code / 8))
+  alter vt3 dc = $vdd * (floor(const.code / 8) - 2 * floor(const.code / 16))
+  alter vt4 dc = $vdd * floor(const.code / 16)
+  op
+  let const.trim[const.code] = (i(vdn_out) - i(vup_out)) / 2
+  let const.code = const.code + 1
+end
+alter vsel0 dc = $vdd
+op
+let tap = v(vr)
+echo "param vr_low \$&tap"
+alter vsel0 dc = 0
+alter vsel1 dc = $vdd
+op
+let tap = v(vr)
+echo "param vr_high \$&tap"
+setplot const
+echo "param unit_trim \$&trim"
+.endc
+.end
+EOF
+}
+trim_deck > trim.sp
+
+# Filter and op-amp. The filter's own resistors and capacitors are measured
+# as kit devices of the same size at this corner. One op-amp, loaded by copies
+# of them, gives the loaded GBW (open loop, DC feedback through a large
+# inductor), and another, at a gain of two about Vr, the slew rate and swing.
+filter_parts() {
+  # $1 prefix for the nodes of the copy; the summing node is an AC ground
+  awk -v p="$1" '
+    function node(n) { return (n == "sum" || n == "vss") ? "0" : p n }
+    $1 ~ /^x(r1|r3)$/ { print $1 p, node($2), node($3), "0", $5, $6, $7; next }
+    $1 ~ /^x(c1|c2|c3)$/ { line = $1 p " " node($2) " " node($3)
+      for (i = 4; i <= NF && $i != "$"; i++) line = line " " $i
+      print line }' "$root/ip/loop_filter.sp"
+}
+
+filter_deck() {
+  local part
+  cat <<EOF
+* filter parts, loaded op-amp GBW, slew rate and swing
+$(models)
+vdd vdd 0 {vdd}
+vvr vr 0 {vdd/2}
+xbias vdd 0 0 0 0 0 0 vdd vbn vbp ibop ibdump vbias_r vdd 0 bias
+EOF
+  # kit parts: 0.1 V across each resistor, 1 V AC across each capacitor
+  for part in r1 r3; do
+    awk -v n="$part" '$1 == "x" n { print "xk" n, "k" n, "0 0", $5, $6, $7 }' "$root/ip/loop_filter.sp"
+    echo "vk$part k$part 0 0.1"
+  done
+  for part in c1 c2 c3; do
+    awk -v n="$part" '$1 == "x" n { line = "xk" n " k" n " 0"
+      for (i = 4; i <= NF && $i != "$"; i++) line = line " " $i
+      print line }' "$root/ip/loop_filter.sp"
+    echo "vk$part k$part 0 dc 0 ac 1"
+  done
+  cat <<EOF
+* open loop, Vr plus AC on inp, DC feedback on inn
+vinp inpa 0 dc {vdd/2} ac 1
+xamp_ac inpa inna 0 aout ibop vdd 0 opamp
+lfb aout inna 1k
+cfb inna 0 1
+$(filter_parts a)
+* gain of two about Vr for slew and swing
+vstep inps 0 pwl(0 0.75 10n 0.75 10.02n 1.05 60n 1.05 60.02n 0.75 110n 0.75 110.02n 1.4 160n 1.4 160.02n 0.4 210n 0.4)
+xamp_tr inps inns 0 sout ibdump vdd 0 opamp
+rfb sout inns 100k
+rref inns vr 100k
+$(filter_parts s)
+.control
+op
+let rr1 = 0.1 / abs(i(vkr1))
+let rr3 = 0.1 / abs(i(vkr3))
+echo "param r1 \$&rr1"
+echo "param r3 \$&rr3"
+ac lin 1 1e6 1e6
+let cc1 = abs(imag(i(vkc1))) / (2 * pi * 1e6)
+let cc2 = abs(imag(i(vkc2))) / (2 * pi * 1e6)
+let cc3 = abs(imag(i(vkc3))) / (2 * pi * 1e6)
+echo "param c1 \$&cc1"
+echo "param c2 \$&cc2"
+echo "param c3 \$&cc3"
+ac dec 40 1e6 2e9
+let gain = mag(v(aout))
+meas ac gbw when gain=1 fall=1
+echo "param opamp_gbw \$&gbw"
+tran 100p 210n
+let lo = 2 * 0.75 - $half
+let hi = 2 * 1.05 - $half
+let v20 = lo + 0.2 * (hi - lo)
+let v80 = lo + 0.8 * (hi - lo)
+meas tran rise20 when v(sout)=\$&v20 rise=1 td=10n
+meas tran rise80 when v(sout)=\$&v80 rise=1 td=10n
+meas tran fall80 when v(sout)=\$&v80 fall=1 td=60n
+meas tran fall20 when v(sout)=\$&v20 fall=1 td=60n
+meas tran top avg v(sout) from=150n to=160n
+meas tran bottom avg v(sout) from=200n to=210n
+let slew = 0.6 * (hi - lo) / max(rise80 - rise20, fall20 - fall80)
+echo "param opamp_slew \$&slew"
+echo "param vctrl_max \$&top"
+echo "param vctrl_min \$&bottom"
+.endc
+.end
+EOF
+}
+filter_deck > filter.sp
+
+# Pump, bias and op-amp noise. One unit on, on the real bias and on ideal
+# gate sources at the same voltages: the second is the unit's own noise, the
+# difference what the bias adds. The op-amp's noise is referred to its Vr
+# input with the filter around it and the pump side open.
+noise_deck() {
+  cat <<EOF
+* pump, bias and op-amp noise
+$(plain_models)
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vvr vr 0 dc {vdd/2} ac 1
+xbias vdd 0 0 0 0 0 0 vdd vbn vbp ibop ibdump vbias_r vdd 0 bias
+vgn gn 0 0
+vgp gp 0 0
+xup vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 oup mid vbn vbp vdd 0 cp_unit
+xdn 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 odn mid vbn vbp vdd 0 cp_unit
+xup_dev vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 oupd mid gn gp vdd 0 cp_unit
+xdn_dev 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 odnd mid gn gp vdd 0 cp_unit
+vup oup 0 {vdd/2}
+vdn odn 0 {vdd/2}
+vupd oupd 0 {vdd/2}
+vdnd odnd 0 {vdd/2}
+hup nup 0 vup 1
+hdn ndn 0 vdn 1
+hupd nupd 0 vupd 1
+hdnd ndnd 0 vdnd 1
+xflt icp vr 0 0 0 vctrl fdump ibop ibdump vdd 0 loop_filter
+* DC feedback for the operating point only, open at the offsets
+lfb vctrl icp 1k
+.control
+op
+alter vgn dc = v(vbn)
+alter vgp dc = v(vbp)
+EOF
+  local output
+  for output in nup ndn nupd ndnd; do
+    cat <<EOF
+noise v($output) vvr dec 1 1e5 1e9
+setplot previous
+echo "noise $output \$&onoise_spectrum"
+EOF
+  done
+  cat <<EOF
+noise v(vctrl) vvr dec 1 1e5 1e9
+setplot previous
+echo "noise opamp \$&inoise_spectrum"
+.endc
+.end
+EOF
+}
+noise_deck > noise.sp
+
+spice_parallel tune_low.sp tune_high.sp
+measured tune_low.sp tune_high.sp
+
+# the table, and the band and Vctrl nearest the target. Period is affine in
+# the band capacitance, so bands between the measured ones are interpolated
+# in period, as the model does.
+awk '$1 == "tune" { print $2, $3, $4 }' tune_low.log tune_high.log > tune.txt
+awk -v n="$(( $(wc -w <<< "$bands_low $bands_high") * 7 ))" '
+  $3 !~ /^[0-9.]+([eE][-+]?[0-9]+)?$/ || $3 < 1e8 { bad = 1 }
+  END { exit (bad || NR != n) }' tune.txt || { echo "ring tuning table incomplete: tune.txt" >&2; exit 1; }
+
+awk -v target="$target" -v points="$vctrl_points" '
+  BEGIN { np = split(points, vp, " ") }
+  { if (!($1 in seen)) { seen[$1] = 1; band[++nb] = $1 }
+    j = 0; for (k = 1; k <= np; k++) if (vp[k] + 0 == $2 + 0) j = k
+    period[$1, j] = 1 / $3 }
+  END {
+    best = -1
+    for (code = 0; code <= 31; code++) {
+      for (i = 1; i < nb && band[i + 1] < code; i++);
+      lo = band[i]; hi = band[i + 1]; if (code <= lo) hi = lo
+      for (k = 1; k <= np; k++) {
+        w = (hi == lo) ? 0 : (code - lo) / (hi - lo)
+        f[k] = 1 / (period[lo, k] + w * (period[hi, k] - period[lo, k]))
+      }
+      for (k = 1; k < np; k++) if (f[k] <= target && f[k + 1] > target) {
+        v = vp[k] + (target - f[k]) * (vp[k + 1] - vp[k]) / (f[k + 1] - f[k])
+        d = v - 0.9; if (d < 0) d = -d
+        if (best < 0 || d < best) { best = d; pick = code; vsel = v; kv = (f[k + 1] - f[k]) / (vp[k + 1] - vp[k]) }
+      }
+    }
+    if (best < 0) exit 1
+    printf "%d %.4f %.6g\n", pick, vsel, kv
+  }' tune.txt > choice.txt || { echo "no band reaches $target Hz within the Vctrl points" >&2; exit 1; }
+read -r band vsel kv < choice.txt
+period=$(calc "1 / $target")
+
+# Impulse sensitivity: charge kicks on one stage node at phases spread
+# over the cycle, each read from the shift of node b's edges two periods on
+kick_times() {
+  awk -v t0=8e-9 -v p="$period" -v n="$kick_count" -v m="$kick_spacing" \
+    'BEGIN { for (k = 0; k < n; k++) printf "%.6e\n", t0 + (k * m + (k + 0.5) / n) * p }'
+}
+kick_times > kicks.txt
+kick_deck() {
+  local wave
+  wave=$(awk -v q="$kick_charge" -v w=10e-12 '
+    BEGIN { printf "0 0" } { printf " %.6e 0 %.6e %.6e %.6e 0", $1 - w, $1, q / w, $1 + w }' kicks.txt)
+  cat <<EOF
+* ring impulse sensitivity from charge kicks on node a
+$(models)
+vctrl vctrl 0 $vsel
+$(ring_circuit)
+ikick 0 xvco.a pwl($wave)
+.control
+$(band_code "$band")
+save v(xvco.a) v(xvco.b)
+tran $(calc "$period / 75") $(calc "8e-9 + ($kick_count * $kick_spacing + 4) * $period")
+wrdata kick.txt v(xvco.a) v(xvco.b)
+.endc
+.end
+EOF
+}
+kick_deck > kick.sp
+
+# Ring noise sources: a stage with its switch on and its output held at
+# mid-supply, on the parked ring's own bias and on ideal sources at the same
+# voltages. The difference is the bias noise, which all starvers share.
+ring_noise_deck() {
+  local output
+  cat <<EOF
+* ring stage noise at the switching bias point
+$(plain_models)
+vdd vdd 0 {vdd}
+vctrl vctrl 0 dc $vsel ac 1
+xvco vctrl 0 0 0 0 0 vdd ring vdd 0 vco
+vbn gn 0 0
+vbp gp 0 0
+xfall vdd nf xvco.vbp xvco.vbn 0 vdd 0 vco_stage
+xrise 0 nr xvco.vbp xvco.vbn 0 vdd 0 vco_stage
+xfall_dev vdd nfd gp gn 0 vdd 0 vco_stage
+xrise_dev 0 nrd gp gn 0 vdd 0 vco_stage
+vnf nf 0 {vdd/2}
+vnr nr 0 {vdd/2}
+vnfd nfd 0 {vdd/2}
+vnrd nrd 0 {vdd/2}
+hnf sf 0 vnf 1
+hnr sr 0 vnr 1
+hnfd sfd 0 vnfd 1
+hnrd srd 0 vnrd 1
+.control
+op
+let stage = abs(i(vnf))
+echo "param stage_current \$&stage"
+alter vbn dc = v(xvco.vbn)
+alter vbp dc = v(xvco.vbp)
+EOF
+  for output in sf sr sfd srd; do
+    cat <<EOF
+noise v($output) vctrl dec 1 1e5 1e9
+setplot previous
+echo "noise $output \$&onoise_spectrum"
+EOF
+  done
+  printf '%s\n' .endc .end
+}
+ring_noise_deck > ring_noise.sp
+
+# Divider and retimer at N = 24 on the ring at the chosen band. swap flips
+# on the falling edge of (pha OR phb), as in the loop, so the pairs alternate.
+# The divider leaves reset at 7 ns, once the ring has settled, because the
+# path error reads several picoseconds off while the period still moves.
+divider_deck() {
+  cat <<EOF
+* divider and retimer delays, swap alternating
+$(models)
+vctrl vctrl 0 $vsel
+$(ring_circuit | grep -v '^cpins')
+vrst rstsrc 0 pwl(0 {vdd} 7n {vdd} 7.05n 0)
+rrst rstsrc rst 2k
+xdiv ring 0 0 0 vdd rst div vdd 0 divider
+xret ring div swap rst pha phb vdd 0 retimer
+cw_div div 0 5f
+cpha pha 0 20f
+cphb phb 0 20f
+aph [pha phb vdd] [pha_d phb_d one] to_logic
+anor [pha_d phb_d] loop_clock nor
+atff one loop_clock NULL NULL swap_d swap_n toggle
+aswap [swap_d] [swap_l] from_logic
+rswap swap_l swap 2k
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+.model nor d_nor(rise_delay=10p fall_delay=10p input_load=1f)
+.model toggle d_tff(clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p)
+.control
+$(band_code "$band")
+save v(ring) v(div) v(pha) v(phb)
+tran $(calc "$period / 30") $(calc "9e-9 + (2 * $nint + 8) * $period")
+wrdata divider.txt v(ring) v(div) v(pha) v(phb)
+.endc
+.end
+EOF
+}
+divider_deck > divider.sp
+
+spice_parallel kick.sp divider.sp
+spice_parallel pump_a.sp pump_b.sp
+spice_parallel trim.sp filter.sp
+spice_parallel noise.sp ring_noise.sp
+measured kick.sp divider.sp pump_a.sp pump_b.sp trim.sp filter.sp noise.sp ring_noise.sp
+params_cpu=$(printf '%.0f' "$cpu")
+
+# rising crossings of column $1 of a wrdata file
+edges() {
+  awk -v c="$1" -v th="$half" '
+    { t = $1; v = $c
+      if (NR > 1 && pv < th && v >= th) printf "%.15g\n", pt + (th - pv) * (t - pt) / (v - pv)
+      pt = t; pv = v }' "$2"
+}
+
+# the values of one item a deck printed, checked for count and form
+values() {
+  local name=$1 count=$2 log=$3 line
+  line=$(awk -v name="$name" '{ gsub(/"/, "") } $1 == "param" && $2 == name { $1 = $2 = ""; v = $0 } END { print v }' "$log")
+  awk -v n="$count" '{ for (i = 1; i <= NF; i++) if ($i !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1; exit NF != n }' <<< "$line" \
+    || { echo "no $name ($count numbers) in $log" >&2; exit 1; }
+  [[ ${4:-} != positive ]] || awk '{ for (i = 1; i <= NF; i++) if ($i <= 0) exit 1 }' <<< "$line" \
+    || { echo "$name in $log is not positive: $line" >&2; exit 1; }
+  echo $line
+}
+
+# a spectrum a noise run printed, as A^2/Hz or V^2/Hz at 1e5 .. 1e9
+spectrum() {
+  local line
+  line=$(awk -v name="$1" '{ gsub(/"/, "") } $1 == "noise" && $2 == name { $1 = $2 = ""; v = $0 } END { print v }' "$2")
+  awk '{ for (i = 1; i <= NF; i++) if ($i !~ /^[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1; exit NF != 5 }' <<< "$line" \
+    || { echo "no noise spectrum $1 in $2" >&2; exit 1; }
+  awk '{ for (i = 1; i <= NF; i++) printf "%.6g ", $i * $i; print "" }' <<< "$line"
+}
+
+# divider and retimer figures, from each divider edge: the last ring edge
+# before it, the first pha and phb edges after it
+edges 2 divider.txt > ring.edges
+edges 4 divider.txt > div.edges
+edges 6 divider.txt > pha.edges
+edges 8 divider.txt > phb.edges
+read -r div_delay latency skew0 skew1 count0 count1 ring_period < <(awk '
+  FILENAME ~ /^ring/ { r[++nr] = $1 } FILENAME ~ /^div/ { d[++nd] = $1 }
+  FILENAME ~ /^pha/ { a[++na] = $1 } FILENAME ~ /^phb/ { b[++nb] = $1 }
+  END {
+    for (k = 1; k <= nd; k++) {
+      for (i = 1; i < nr && r[i + 1] < d[k]; i++);
+      if (d[k] < 7e-9 || i < 3 || i + 1 > nr) continue
+      period = (r[i] - r[i - 2]) / 2
+      for (j = 1; j <= na && a[j] < d[k]; j++);
+      for (l = 1; l <= nb && b[l] < d[k]; l++);
+      if (j > na || l > nb) continue
+      delay += d[k] - r[i]
+      if (a[j] < b[l]) { lat += (a[j] - d[k]) / period; s0 += b[l] - a[j] - period; n0++ }
+      else { lat += (b[l] - d[k]) / period; s1 += a[j] - b[l] - period; n1++ }
+      n++
+    }
+    for (i = 1; i < nr && r[i] < 7e-9; i++);
+    p = (r[nr] - r[i]) / (nr - i)
+    if (n0 && n1) printf "%.6g %.6g %.6g %.6g %d %d %.6g\n", delay / n, lat / n, s0 / n0, s1 / n1, n0, n1, p
+  }' ring.edges div.edges pha.edges phb.edges)
+[[ -n ${count1:-} ]] || { echo "divider.txt has no divider edge with both swap states" >&2; exit 1; }
+path_skew=$(calc "($skew0 - $skew1) / 2")
+e1_error=$(calc "($skew0 + $skew1) / 2")
+f_loaded=$(calc "1 / $ring_period")
+table_error=$(calc "($f_loaded / $target - 1) * 100")
+
+# ring phase noise from the kicks and the stage noise. h is the edge shift per
+# unit charge. Starver noise counts on the edges its side drives: the nfet
+# side while node a falls, the pfet side while it rises. Device noise is
+# independent in the three stages, bias noise common to all of them.
+edges 4 kick.txt > kick_b.edges
+awk -v q="$kick_charge" -v c=2 '
+  FILENAME == "kicks.txt" { kick[++nk] = $1; next }
+  FILENAME == "kick_b.edges" { e[++ne] = $1; next }
+  { t[++ns] = $1; v[ns] = $c }
+  END {
+    for (k = 1; k <= nk; k++) {
+      for (j = 1; j < ne && e[j + 1] < kick[k]; j++);
+      if (j + 4 > ne) { print "kick " k " has no edges after it" > "/dev/stderr"; exit 1 }
+      period = (e[j + 4] - e[j + 2]) / 2
+      shift = (e[j + 2] - e[j]) - 2 * period
+      s = slope(kick[k] - 30e-12, kick[k] - 10e-12)
+      printf "%.5f %.6g %.6g\n", (kick[k] - e[j]) / period, shift / q, s
+    }
+  }
+  function at(x,   i) { for (i = 2; i < ns && t[i] < x; i++); return v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1]) }
+  function slope(x1, x2) { return (at(x2) - at(x1)) / (x2 - x1) }
+  ' kicks.txt kick_b.edges kick.txt > isf.txt
+
+# A renamed ring node would leave the replica floating without an error
+stage_current=$(values stage_current 1 ring_noise.log positive)
+awk -v i="$stage_current" 'BEGIN { exit !(i > 1e-5) }' \
+  || { echo "the replica stage carries $stage_current A: is it on the ring's bias?" >&2; exit 1; }
+spectrum sf ring_noise.log > ring_fall.noise
+spectrum sr ring_noise.log > ring_rise.noise
+spectrum sfd ring_noise.log > ring_fall_dev.noise
+spectrum srd ring_noise.log > ring_rise_dev.noise
+ring_pn=$(awk -v f0="$target" -v offsets="$offsets" '
+  FILENAME == "isf.txt" { x[++n] = $1; h[n] = $2; s[n] = $3; if (abs($3) > smax) smax = abs($3); next }
+  { for (i = 1; i <= 5; i++) spec[FILENAME, i] = $i }
+  END {
+    for (k = 1; k <= n; k++) {
+      if (s[k] < -0.2 * smax) { dcn += h[k] / n; rmsn += h[k] * h[k] / n }
+      if (s[k] > 0.2 * smax) { dcp += h[k] / n; rmsp += h[k] * h[k] / n }
+    }
+    wn = floor_of("ring_fall_dev.noise"); wp = floor_of("ring_rise_dev.noise")
+    m = split(offsets, off, " ")
+    for (i = 1; i <= m; i++) {
+      p = int(log(off[i]) / log(10) + 0.5) - 4
+      fln = spec["ring_fall_dev.noise", p] - wn; flp = spec["ring_rise_dev.noise", p] - wp
+      bn = spec["ring_fall.noise", p] - spec["ring_fall_dev.noise", p]; if (bn < 0) bn = 0
+      bp = spec["ring_rise.noise", p] - spec["ring_rise_dev.noise", p]; if (bp < 0) bp = 0
+      device = 3 * (dcn * dcn * fln + rmsn * wn + dcp * dcp * flp + rmsp * wp)
+      bias = 9 * (abs(dcn) * sqrt(bn) + abs(dcp) * sqrt(bp)) ^ 2
+      sphi = (f0 / off[i]) ^ 2 * (device + bias)
+      printf "%s %.2f ", off[i], 10 * log(sphi / 2) / log(10)
+    }
+  }
+  function abs(a) { return a < 0 ? -a : a }
+  function floor_of(name,   i, lo) { lo = spec[name, 1]; for (i = 2; i <= 5; i++) if (spec[name, i] < lo) lo = spec[name, i]; return lo }
+  ' isf.txt ring_fall.noise ring_rise.noise ring_fall_dev.noise ring_rise_dev.noise)
+
+# pump, bias and op-amp noise at the summing node. Each unit is on for about
+# the detector overlap in a reference period (duty d). Averaged over the
+# period, white noise scales with d and slow noise with d squared. Bias noise
+# is slow and common to the sixteen units.
+overlap_a=$(values detector_overlap 1 pump_a.log positive)
+overlap_b=$(values detector_overlap 1 pump_b.log positive)
+overlap=$(calc "($overlap_a + $overlap_b) / 2")
+spectrum nup noise.log > pump_up.noise
+spectrum ndn noise.log > pump_dn.noise
+spectrum nupd noise.log > pump_up_dev.noise
+spectrum ndnd noise.log > pump_dn_dev.noise
+spectrum opamp noise.log > opamp.noise
+read -r pump_noise bias_noise < <(awk -v d="$(calc "$overlap * $fref")" '
+  { for (i = 1; i <= 5; i++) spec[FILENAME, i] = $i }
+  END {
+    wu = floor_of("pump_up_dev.noise"); wd = floor_of("pump_dn_dev.noise")
+    for (p = 1; p <= 3; p++) {
+      pump = 16 * (d * (wu + wd) + d * d * (spec["pump_up_dev.noise", p] - wu + spec["pump_dn_dev.noise", p] - wd))
+      bu = spec["pump_up.noise", p] - spec["pump_up_dev.noise", p]; if (bu < 0) bu = 0
+      bd = spec["pump_dn.noise", p] - spec["pump_dn_dev.noise", p]; if (bd < 0) bd = 0
+      pumps = pumps sprintf("%.4g,", pump)
+      biases = biases sprintf("%.4g,", 256 * d * d * (bu + bd))
+    }
+    print pumps, biases
+  }
+  function floor_of(name,   i, lo) { lo = spec[name, 1]; for (i = 2; i <= 5; i++) if (spec[name, i] < lo) lo = spec[name, i]; return lo }
+  ' pump_up.noise pump_dn.noise pump_up_dev.noise pump_dn_dev.noise)
+read -r -a opamp_noise < opamp.noise
+
+# parameter file, from values checked first so that a failed one stops the bench
+unit_up=$(values unit_up 8 pump_a.log positive)
+unit_up_b=$(values unit_up 8 pump_b.log positive)
+unit_dn=$(values unit_dn 8 pump_a.log positive)
+unit_dn_b=$(values unit_dn 8 pump_b.log positive)
+unit_trim=$(values unit_trim 32 trim.log positive)
+charge_a=$(values pump_offset_charge 1 pump_a.log)
+charge_b=$(values pump_offset_charge 1 pump_b.log)
+offset_charge=$(calc "$charge_a + $charge_b")
+filter_values=()
+for name in r1 c1 c2 r3 c3 opamp_gbw opamp_slew vctrl_min vctrl_max; do
+  value=$(values "$name" 1 filter.log positive)
+  filter_values+=("$name $value")
+done
+vr=$(values vr 1 pump_a.log positive)
+vr_low=$(values vr_low 1 trim.log positive)
+vr_high=$(values vr_high 1 trim.log positive)
+read -r -a pn <<< "$ring_pn"
+((${#pn[@]} == 6)) || { echo "ring phase noise incomplete: $ring_pn" >&2; exit 1; }
+{
+  echo "# MIKAL model parameters, $corner, seed $seed"
+  echo "corner $corner"
+  echo "temp $temp"
+  echo "vdd $vdd"
+  echo "seed $seed"
+  echo "fref $fref"
+  echo "ring_vctrl $vctrl_points"
+  awk 'NR == 1 || $1 != b { if (NR > 1) print line; b = $1; line = "ring_band " $1 } { line = line " " $3 } END { print line }' tune.txt
+  for i in 0 2 4; do echo "ring_pn ${pn[i]} ${pn[i + 1]}"; done
+  echo "div_delay $div_delay"
+  echo "retimer_latency $latency"
+  echo "path_skew $path_skew"
+  echo "detector_overlap $overlap"
+  echo "unit_up $unit_up $unit_up_b"
+  echo "unit_dn $unit_dn $unit_dn_b"
+  echo "unit_trim $unit_trim"
+  echo "trim_measured 16"
+  echo "pump_offset_charge $offset_charge"
+  printf '%s\n' "${filter_values[@]}"
+  echo "vr $vr"
+  echo "vr_low $vr_low"
+  echo "vr_high $vr_high"
+  i=0
+  for offset in $offsets; do
+    echo "pump_noise $offset $(cut -d, -f$((i + 1)) <<< "$pump_noise")"
+    echo "opamp_noise $offset ${opamp_noise[i]}"
+    echo "bias_noise $offset $(cut -d, -f$((i + 1)) <<< "$bias_noise")"
+    i=$((i + 1))
+  done
+  echo "ref_pn $ref_pn"
+  echo "cpu_seconds $params_cpu"
+} > params.txt
+
+# figures: every single-number parameter, and a few derived ones
+awk 'NF == 2 && $1 !~ /^#/ && $1 != "corner" && $1 != "seed" { print $1 " = " $2 }' params.txt
+awk '$1 == "ring_pn" { printf "ring_pn_%s_dbc = %s\n", $2, $3 }
+  $1 ~ /_noise$/ { printf "%s_%s = %s\n", $1, $2, $3 }' params.txt
+echo "band = $band"
+echo "vctrl_v = $vsel"
+echo "kv_mhz_per_v = $(calc "$kv / 1e6")"
+echo "path_skew_ps = $(calc "$path_skew * 1e12")"
+echo "e1_error_ps = $(calc "$e1_error * 1e12")"
+echo "div_delay_ps = $(calc "$div_delay * 1e12")"
+echo "divider_edges_swap0 = $count0"
+echo "divider_edges_swap1 = $count1"
+echo "ring_table_error_pct = $table_error"
+echo "params_cpu_s = $params_cpu"
+
+if ((params_only)); then
+  echo "cpu_s = $cpu"
+  exit 0
+fi
+
+# the model's cases
+run_model() {
+  [ -x "$model" ] || { echo "no model binary at $model: build it first" >&2; return 1; }
+  "$model" --params params.txt "$@"
+}
+model_cpu=0
+status=0
+{ time run_model "${model_cases[@]}" > model.txt; } 2> model.time || status=1
+if ((status == 0)); then
+  cat model.txt
+  model_cpu=$(awk '/^[0-9.]+ [0-9.]+$/ { print $1 + $2 }' model.time)
+else
+  grep -v '^[0-9.]* [0-9.]*$' model.time >&2 || true
+fi
+echo "cpu_s = $(calc "$cpu + $model_cpu")"
+exit "$status"
