@@ -1,7 +1,7 @@
 # Benches, one at one corner: make bench-vco CORNER=ss
 
 CORNER ?= tt
-SIGNOFF_BENCHES := vco drift bias filter_ac loop tencycle
+SIGNOFF_BENCHES := vco drift bias filter_ac model loop dac
 BLOCK_BENCHES := divider retimer pump opamp outbuf
 
 .PHONY: loop $(addprefix bench-,$(SIGNOFF_BENCHES) $(BLOCK_BENCHES))
@@ -24,3 +24,8 @@ CROSSING_BENCHES := vco drift bias filter_ac divider retimer pump opamp outbuf
 
 $(addprefix crossing-,$(CROSSING_BENCHES)): crossing-%: all
 	signoff sim bench/crossings.toml $* --corner $(CROSSING)
+
+# the logic bench has no corner
+.PHONY: bench-logic
+bench-logic: all
+	signoff sim signoff/mikal.toml logic

@@ -161,6 +161,109 @@ echo "$out" | grep -q cancel_db && fail "one file printed a cancellation: $out"
 "$tool" ten "$work/on.txt" "$work/off.txt" "$work/on.txt" "${ten_args[@]}" --pattern 20,20,20,20 >/dev/null 2>&1 \
   && fail "three files passed"
 
+# Pump-equation comparison. Eight cycles at a 1 ns ring: m = 0, 4, 8, 12 late
+# units (units 0 to m-1), swap alternating from 0, the early edge placed so that
+# the DAC cancels the quantization error, 10 uA a unit and 2 fC of offset.
+# Charges follow the pump wired as given (reversed: sel = 1 follows pha) plus
+# the listed errors. The selects change 8 ns before each reference edge, or
+# for unit 5 in cycle "move" 0.3 ns after it.
+dac_file() {
+  local name=$1 dac=$2 reversed=$3 errors=$4 swap_bad=${5:--1} move=${6:--1}
+  local spec
+  spec=$(awk -v dac="$dac" -v reversed="$reversed" -v errors="$errors" -v swap_bad="$swap_bad" -v move="$move" '
+    function add(list, text) { return list (list == "" ? "" : ",") text }
+    BEGIN {
+      n = 8; current = 10e-6; ring = 1e-9; split(errors, error, ",")
+      for (k = 0; k < n; k++) {
+        r = 10e-9 + 20e-9 * k
+        m = dac ? (4 * k) % 16 : 0
+        swap = k % 2
+        e0 = r + 0.3e-9 - (4 * k % 16) / 16 * ring + 0.02e-9 * (k % 3 - 1)
+        e1 = e0 + ring
+        a = swap ? e1 : e0; b = swap ? e0 : e1
+        ref = add(ref, sprintf("%.6e,%.6e", r, r + 10e-9))
+        pha = add(pha, sprintf("%.6e,%.6e", a, a + 2.5e-9))
+        phb = add(phb, sprintf("%.6e,%.6e", b, b + 2.5e-9))
+        div = add(div, sprintf("%.6e,%.6e", r - 1e-9, r + 1e-9))
+        sum = 0
+        for (u = 0; u < 16; u++) {
+          sel[u, k] = ((u < m) != swap)
+          path_b = reversed ? !sel[u, k] : sel[u, k]
+          sum += (path_b ? b : a) - r
+        }
+        charge = -current * sum + 2e-15 + ((k + 1) in error ? error[k + 1] : 0)
+        pulses = add(pulses, sprintf("%.6e,1e-9,%.6e", r + 5e-9, charge / 1e-9))
+        level[k] = (k == swap_bad) ? !swap : swap
+      }
+      for (k = 0; k < 190; k++) clk = add(clk, sprintf("%.6e,%.6e", k * ring, k * ring + 0.5e-9))
+      printf "ref=%s pha=%s phb=%s div=%s clk=%s i=%s", ref, pha, phb, div, clk, pulses
+      # each select as rising and falling times from its level in each cycle
+      for (u = -1; u < 16; u++) {
+        edges = ""; high = 0
+        for (k = 0; k < n; k++) {
+          value = (u < 0) ? level[k] : sel[u, k]
+          t = (k == 0) ? 1e-9 : ((u == 5 && k == move) ? 10.3e-9 : 2e-9) + 20e-9 * k
+          if (value && !high) edges = add(edges, sprintf("%.6e", t))
+          if (!value && high) edges = add(edges, sprintf("%.6e", t))
+          high = value
+        }
+        if (high) edges = add(edges, "1")
+        printf " %s=%s", (u < 0 ? "swap" : "sel" u), (edges == "" ? "2,2" : edges)
+      }
+    }')
+  # shellcheck disable=SC2086
+  write_wave "$work/$name.txt" 175e-9 $spec
+}
+
+dac_args=(--ref ref --a pha --b phb --div div --clk clk --current i --vth 0.9 --period 20e-9 --start 5e-9
+  --pattern 20,20,20,20 --sel-prefix sel --unit-current 10e-6 --swap swap)
+dac_file dac_right 1 0 "0,0,3e-15,0,0,0,0,-1e-15"
+out=$("$tool" ten "$work/dac_right.txt" "${dac_args[@]}" 2>&1) || fail "pump equation, right wiring: $out"
+near "$(echo "$out" | figure charge_err_units)" 0.275 0.002 || fail "charge error of a right pump: $out"
+near "$(echo "$out" | figure charge_offset_on_fc)" 2.25 0.01 || fail "offset charge: $out"
+near "$(echo "$out" | figure unit_charge_fc)" 10 0.01 || fail "unit charge: $out"
+[ "$(echo "$out" | figure late_units_03_on)" = 12 ] || fail "late units of cycle 3: $out"
+[ "$(echo "$out" | figure select_faults)" = 0 ] || fail "select faults on steady selects: $out"
+[ "$(echo "$out" | figure swap_faults)" = 0 ] || fail "swap faults on the right swap: $out"
+
+# A reversed select puts 16 - m units on the late edge instead of m, so cycles
+# move by -16, -8, 0 and 8 unit charges, or 12 about their mean.
+dac_file dac_reversed 1 1 ""
+out=$("$tool" ten "$work/dac_reversed.txt" "${dac_args[@]}" 2>&1) || fail "pump equation, reversed: $out"
+near "$(echo "$out" | figure charge_err_units)" 12 0.002 || fail "charge error of a reversed select: $out"
+
+# the DAC-off run beside it, and the selects named as ngspice writes them
+dac_file dac_off 0 0 ""
+out=$("$tool" ten "$work/dac_right.txt" "$work/dac_off.txt" "${dac_args[@]}" 2>&1) || fail "two runs compared: $out"
+near "$(echo "$out" | figure charge_err_units)" 0.275 0.002 || fail "charge error beside a DAC-off run: $out"
+near "$(echo "$out" | figure charge_err_off_units)" 0 0.002 || fail "charge error of the DAC-off run: $out"
+[ "$(echo "$out" | figure late_units_02_off)" = 0 ] || fail "late units with the DAC off: $out"
+near "$(echo "$out" | figure charge_spread_off_fc)" 123.2 0.05 || fail "DAC-off spread: $out"
+near "$(echo "$out" | figure charge_gain_off)" 1 0.0005 || fail "DAC-off charge gain: $out"
+sed '1s/sel\([0-9]*\)/v(sel\1)/g' "$work/dac_right.txt" > "$work/dac_vectors.txt"
+out=$("$tool" ten "$work/dac_vectors.txt" "${dac_args[@]}" --sel-prefix 'v(sel' 2>&1) || fail "v(sel prefix: $out"
+near "$(echo "$out" | figure charge_err_units)" 0.275 0.002 || fail "charge error with v(sel columns: $out"
+
+# a wrong swap level and a select moving inside a comparison are counted
+dac_file dac_swap 1 0 "" 3
+out=$("$tool" ten "$work/dac_swap.txt" "${dac_args[@]}" 2>&1) || fail "wrong swap: $out"
+[ "$(echo "$out" | figure swap_faults)" = 1 ] || fail "one wrong swap not counted: $out"
+dac_file dac_move 1 0 "" -1 1
+out=$("$tool" ten "$work/dac_move.txt" "${dac_args[@]}" 2>&1) || fail "moving select: $out"
+[ "$(echo "$out" | figure select_faults)" = 1 ] || fail "select moving in a comparison not counted: $out"
+
+# a select missing, undecided or not asked for, and a bad unit current
+awk '{ $NF = ""; print }' "$work/dac_right.txt" > "$work/dac_missing.txt"
+"$tool" ten "$work/dac_missing.txt" "${dac_args[@]}" >/dev/null 2>&1 && fail "missing select column passed"
+awk 'NR == 1 { for (c = 1; c <= NF; c++) if ($c == "sel3") col = c }
+     NR > 1 && $1 > 40e-9 && $1 < 60e-9 { $col = "9.000000e-01" } { print }' "$work/dac_right.txt" > "$work/dac_mid.txt"
+"$tool" ten "$work/dac_mid.txt" "${dac_args[@]}" >/dev/null 2>&1 && fail "select at mid-rail passed"
+"$tool" ten "$work/dac_right.txt" "${dac_args[@]}" --unit-current 0 >/dev/null 2>&1 && fail "zero unit current passed"
+"$tool" ten "$work/dac_right.txt" "${ten_args[@]}" --pattern 20,20,20,20 --sel-prefix sel >/dev/null 2>&1 \
+  && fail "comparison without a unit current passed"
+"$tool" ten "$work/dac_right.txt" "${ten_args[@]}" --pattern 20,20,20,20 --unit-current 10e-6 >/dev/null 2>&1 \
+  && fail "unit current without selects passed"
+
 # inputs that must fail
 "$tool" lock "$work/none.txt" --ref ref --a pha --b phb --vth 0.9 --period 20e-9 --last 3 >/dev/null 2>&1 \
   && fail "missing file passed"
