@@ -94,6 +94,15 @@ out=$("$tool" lock "$work/lock1.txt" --ref ref --a pha --b phb --vth 0.9 --perio
 near "$(echo "$out" | figure phase_err_ps)" 25 0.5 || fail "lock worst late in the window: $out"
 near "$(echo "$out" | figure phase_err_first_ps)" 300 0.5 || fail "lock first error: $out"
 
+# lock: the per-cycle errors, in order and with their signs
+"$tool" lock "$work/lock1.txt" --ref ref --a pha --b phb --vth 0.9 --period 20e-9 --last 5 \
+  --errors "$work/lock1_errors.txt" > /dev/null
+[ "$(grep -vc '^#' "$work/lock1_errors.txt")" = 8 ] || fail "lock errors file does not hold eight cycles"
+near "$(awk '!/^#/ && $1 == 1 { print $3 * 1e12 }' "$work/lock1_errors.txt")" -200 0.5 \
+  || fail "lock errors file: second cycle not -200 ps"
+near "$(awk '!/^#/ && $1 == 7 { print $3 * 1e12 }' "$work/lock1_errors.txt")" -2 0.5 \
+  || fail "lock errors file: last cycle not -2 ps"
+
 spec=$(edges 8 "300e-12,-200e-12,-2e-12,3e-12,-5e-12,10e-12,-25e-12,40e-12")
 write_wave "$work/lock2.txt" 170e-9 $spec
 out=$("$tool" lock "$work/lock2.txt" --ref ref --a pha --b phb --vth 0.9 --period 20e-9 --last 5)
