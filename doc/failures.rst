@@ -104,6 +104,14 @@ Ring oscillator
   behaviour differs. Direct decks now include the header that the sign-off
   writes.
 
+- The model bench estimated the ring's phase noise at -74.9 dBc/Hz at 1 MHz
+  (the budget is -92), which makes the jitter 32.4 ps at tt. Bias noise shared
+  by all six starvers sets it, mostly from the vbn diode and its copy into the
+  vbp branch, with the reference current a smaller share. A 300 kHz filter on
+  the fixed-current mirror's gate removed the reference's share (28.65 ps).
+  The diode's share needs a lower mirror ratio or a larger diode and a band
+  retune, which is still open.
+
 Divider
 -------
 

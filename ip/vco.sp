@@ -72,7 +72,15 @@ xmv2 pv vd vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 xrv vg vss vss sky130_fd_pr__res_high_po w=0.35 l=27.0 $ 25 kOhm sets about 18 uA; high_po moves under 2% over temperature
 xmvp pv pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 mirror, lvt to keep headroom for xmv2 at ss and -40 C
 xmvd vd pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 mirror
-xmpf vbn pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=41.2 l=2 ad=11.948 as=11.948 pd=82.98 ps=82.98 $ 5.15x, fixed part of the ring current
+
+* fixed part of the ring current, filtered
+* Noise of the reference and its mirror reaches all six starvers alike, so
+* xmpf takes pv through a low-pass near 300 kHz. vctrl enters through xm3 and
+* bypasses it. The filter settles to 0.1% about 4 us after the supply ramp,
+* which is close to the bias settle of the start-up sequence.
+xrf pv pvf vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0 $ 740 kOhm, no DC current
+xcf pvf vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF to vdd, beside about 0.5 pF of xmpf gate
+xmpf vbn pvf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=41.2 l=2 ad=11.948 as=11.948 pd=82.98 ps=82.98 $ 5.15x
 
 * start-up
 xms0 st2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak load, below 1 uA
@@ -130,6 +138,7 @@ cw_vx vx vss 2f
 cw_vg vg vss 2f
 cw_vd vd vss 2f
 cw_pv pv vss 3f
+cw_pvf pvf vss 2f
 cw_va va vss 2f
 cw_st st vss 2f
 cw_st2 st2 vss 2f
