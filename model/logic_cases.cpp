@@ -83,12 +83,13 @@ registers::Status read_status(Model& model) {
     return registers::decode_status(model.apb_read(registers::status));
 }
 
-// bands against the tuning table at 0.9 V, with the model's drift
+// Bands against the tuning table at the search's vctrl, which is Vr (the
+// filter is in reset), with the model's drift. Vr moves with the corner.
 
-int nearest_band(const RingTable& ring, double target) {
+int nearest_band(const RingTable& ring, double target, double vctrl) {
     int best = 0;
     for (int band = 1; band < 32; ++band) {
-        if (std::fabs(ring.frequency(band, 0.9) - target) < std::fabs(ring.frequency(best, 0.9) - target)) {
+        if (std::fabs(ring.frequency(band, vctrl) - target) < std::fabs(ring.frequency(best, vctrl) - target)) {
             best = band;
         }
     }
@@ -100,17 +101,17 @@ int nearest_band(const RingTable& ring, double target) {
 // is as near as the logic can tell.
 bool near_enough(const RingTable& ring, const Params& params, int band, double target) {
     const double resolution = 16.0 * params.fref / 128.0;
-    const int best = nearest_band(ring, target);
-    return std::fabs(ring.frequency(band, 0.9) - target) <=
-           std::fabs(ring.frequency(best, 0.9) - target) + resolution;
+    const int best = nearest_band(ring, target, params.vr);
+    return std::fabs(ring.frequency(band, params.vr) - target) <=
+           std::fabs(ring.frequency(best, params.vr) - target) + resolution;
 }
 
 // successive approximation as the logic runs it, keeping a bit while the band is still fast enough
-int search_result(const RingTable& ring, double target) {
+int search_result(const RingTable& ring, double target, double vctrl) {
     int code = 0;
     for (int bit = 4; bit >= 0; --bit) {
         const int trial = code | (1 << bit);
-        if (ring.frequency(trial, 0.9) >= target) {
+        if (ring.frequency(trial, vctrl) >= target) {
             code = trial;
         }
     }
@@ -167,11 +168,11 @@ bool check_lock(Checks& checks, Model& model, Ratio ratio, const LockResult& loc
                                               budget * 1e6));
     checks.expect(!lock.status.cal_fail, name + ": cal_fail with lock");
     const double target = ratio.value() * checks.params().fref;
-    const int best = nearest_band(model.ring(), target);
+    const int best = nearest_band(model.ring(), target, checks.params().vr);
     checks.expect(near_enough(model.ring(), checks.params(), lock.status.band, target),
-                  format("%s: band %d, nearest at 0.9 V is %d (%.2f against %.2f MHz off)", name.c_str(),
-                         lock.status.band, best, (model.ring().frequency(lock.status.band, 0.9) - target) * 1e-6,
-                         (model.ring().frequency(best, 0.9) - target) * 1e-6));
+                  format("%s: band %d, nearest at Vr is %d (%.2f against %.2f MHz off)", name.c_str(),
+                         lock.status.band, best, (model.ring().frequency(lock.status.band, checks.params().vr) - target) * 1e-6,
+                         (model.ring().frequency(best, checks.params().vr) - target) * 1e-6));
     const Settled settled = settle(model, settle_time, 256);
     checks.expect(settled.vctrl >= vctrl_low && settled.vctrl <= vctrl_high,
                   format("%s: settled vctrl %.3f V outside 0.4 to 1.4 V", name.c_str(), settled.vctrl));
@@ -248,14 +249,14 @@ void bands(Checks& checks) {
     std::vector<double> targets;
     for (int step = 0; step <= 256; ++step) {
         const double n = 16.0 + step / 32.0;
-        const int found = search_result(ring, n * params.fref);
-        if (found != nearest_band(ring, n * params.fref)) {
+        const int found = search_result(ring, n * params.fref, params.vr);
+        if (found != nearest_band(ring, n * params.fref, params.vr)) {
             targets.push_back(n);
         }
     }
     // 0.1% below each band's own frequency at 0.9 V
     for (int band = 0; band < 32; ++band) {
-        const double n = 0.999 * ring.frequency(band, 0.9) / params.fref;
+        const double n = 0.999 * ring.frequency(band, params.vr) / params.fref;
         if (n >= 16.0 && n < 24.0) {
             targets.push_back(n);
         }
@@ -276,10 +277,10 @@ void bands(Checks& checks) {
             ++misses;
             continue;
         }
-        const int best = nearest_band(model.ring(), target);
+        const int best = nearest_band(model.ring(), target, checks.params().vr);
         bool good = checks.expect(near_enough(model.ring(), params, lock.status.band, target),
-                                  format("%s: band %d, nearest at 0.9 V is %d (search alone gives %d)", name.c_str(),
-                                         lock.status.band, best, search_result(model.ring(), target)));
+                                  format("%s: band %d, nearest at Vr is %d (search alone gives %d)", name.c_str(),
+                                         lock.status.band, best, search_result(model.ring(), target, checks.params().vr)));
         off_nearest += lock.status.band == best ? 0 : 1;
         model.run(10e-6);
         const double vctrl = mean_vctrl(model, 50);
@@ -299,7 +300,7 @@ void bands(Checks& checks) {
 // gain at 1.2 GHz is kv.
 Params scaled_gain(const Params& params, double kv) {
     const RingTable ring(params);
-    const int band = nearest_band(ring, 1.2e9);
+    const int band = nearest_band(ring, 1.2e9, params.vr);
     const double gain = ring.slope(band, 0.9) * 1.2e9 / ring.frequency(band, 0.9);
     const double scale = kv / gain;
     Params scaled = params;
@@ -319,7 +320,7 @@ void trim(Checks& checks) {
             const Ratio ratio = ratio_of(n);
             const RingTable ring(params);
             const double target = ratio.value() * params.fref;
-            const int band = nearest_band(ring, target);
+            const int band = nearest_band(ring, target, params.vr);
             const double dcount = (ring.frequency(band, params.vr_high) - ring.frequency(band, params.vr_low)) /
                                   ratio.value() * 2048.0 / params.fref;
             const std::string name = format("Kv %.0f MHz/V at 1.2 GHz, %s", kv * 1e-6, label(ratio).c_str());
@@ -371,8 +372,8 @@ void no_band(Checks& checks) {
         const char* what;
     };
     const Run runs[2] = {
-        {24.0, 0.9 * 24.0 * params.fref / ring.frequency(0, 0.9), 0, "ring too slow"},
-        {16.0, 1.1 * 16.0 * params.fref / ring.frequency(31, 0.9), 31, "ring too fast"},
+        {24.0, 0.9 * 24.0 * params.fref / ring.frequency(0, params.vr), 0, "ring too slow"},
+        {16.0, 1.1 * 16.0 * params.fref / ring.frequency(31, params.vr), 31, "ring too fast"},
     };
     for (const Run& run : runs) {
         const Ratio ratio = ratio_of(run.n);
@@ -533,8 +534,8 @@ const char* outcome_name(Outcome outcome) {
 }
 
 // does some band bring the ring to the target at 0.9 V, as the search tests it
-bool bracketed(const RingTable& ring, double target) {
-    return ring.frequency(0, 0.9) >= target && ring.frequency(31, 0.9) <= target;
+bool bracketed(const RingTable& ring, double target, double vctrl) {
+    return ring.frequency(0, vctrl) >= target && ring.frequency(31, vctrl) <= target;
 }
 
 void drift_run(Checks& checks, double drift, int direction) {
@@ -545,8 +546,8 @@ void drift_run(Checks& checks, double drift, int direction) {
     drifted.set_drift(end_factor);
 
     // targets where the drifted bands still reach them, else the end of the range
-    const double fastest = ring.frequency(0, 0.9);
-    const double slowest = ring.frequency(31, 0.9);
+    const double fastest = ring.frequency(0, params.vr);
+    const double slowest = ring.frequency(31, params.vr);
     double low = std::max(16.0 * params.fref, std::max(slowest, slowest * end_factor));
     double high = std::min(23.9 * params.fref, std::min(fastest, fastest * end_factor));
     double preferred = 0.5 * (low + high);
@@ -558,22 +559,22 @@ void drift_run(Checks& checks, double drift, int direction) {
     // just on the side of the band that the ramp pushes away from the target
     int pair = 0;
     for (int band = 0; band < 31; ++band) {
-        const double middle = 0.5 * (ring.frequency(band, 0.9) + ring.frequency(band + 1, 0.9));
-        const double best = 0.5 * (ring.frequency(pair, 0.9) + ring.frequency(pair + 1, 0.9));
+        const double middle = 0.5 * (ring.frequency(band, params.vr) + ring.frequency(band + 1, params.vr));
+        const double best = 0.5 * (ring.frequency(pair, params.vr) + ring.frequency(pair + 1, params.vr));
         if (std::fabs(middle - preferred) < std::fabs(best - preferred)) {
             pair = band;
         }
     }
-    const double middle = 0.5 * (ring.frequency(pair, 0.9) + ring.frequency(pair + 1, 0.9));
+    const double middle = 0.5 * (ring.frequency(pair, params.vr) + ring.frequency(pair + 1, params.vr));
     const Ratio ratio = ratio_of(std::clamp(middle * (1.0 + 0.002 * direction) / params.fref, 16.01, 23.99));
     const double target = ratio.value() * params.fref;
-    const int band = nearest_band(ring, target);
+    const int band = nearest_band(ring, target, params.vr);
 
     // expected outcome from the vctrl the calibrated band needs after the ramp
     const double needed = vctrl_for(drifted, params, band, target);
     Outcome expected = Outcome::hold;
     if (needed < params.vctrl_min || needed > params.vctrl_max) {
-        expected = bracketed(drifted, target) ? Outcome::relock : Outcome::fail;
+        expected = bracketed(drifted, target, params.vr) ? Outcome::relock : Outcome::fail;
     } else if (needed < vctrl_low || needed > vctrl_high) {
         expected = Outcome::hold_or_relock;
     }

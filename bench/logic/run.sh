@@ -5,11 +5,13 @@ set -uo pipefail
 root=$PWD
 run=${SIGNOFF_DIR:-$root/build/logic}
 model=$root/build/model/mikal_model
-tables=(params_tt.txt params_ss_hand.txt params_ff_hand.txt)
+tables=(fitted_tt.txt fitted_ss.txt fitted_ff.txt params_tt.txt params_ss_hand.txt params_ff_hand.txt)
 
 # Drift of the ring at a fixed band and 0.9 V over supply and temperature, from
-# the drift bench at tt on the schematic. A table's own ring_drift overrides it.
-measured_drift=0.586
+# the drift bench on the schematic (tt, ss, ff). The hand-made tables take the
+# worst corner's. A table's own ring_drift overrides it.
+declare -A measured_drift=([fitted_tt]=0.0422 [fitted_ss]=0.0714 [fitted_ff]=0.0475)
+worst_drift=0.0714
 
 [ -x "$model" ] || { echo "missing $model: run make model first" >&2; exit 1; }
 mkdir -p "$run" || exit 1
@@ -28,7 +30,7 @@ for table in "${tables[@]}"; do
   out=$run/$name
   mkdir -p "$out"
 
-  { time "$model" --params "$params" --out "$out" --drift "$measured_drift" logic \
+  { time "$model" --params "$params" --out "$out" --drift "${measured_drift[$name]:-$worst_drift}" logic \
       > "$out/logic.out" 2> "$out/logic.err"; } 2> "$out/time"
   status=$?
   cpu=$(awk -v c="$cpu" '{ print c + $1 + $2 }' "$out/time")
