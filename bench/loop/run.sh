@@ -1,9 +1,12 @@
 #!/usr/bin/env bash
-# Transistor loop at 1.2 GHz, N = 24: preset band, trim and Vctrl, then lock from a phase error
+# Transistor loop at 1.2 GHz, N = 24: preset band, trim and Vctrl, then lock from a phase error,
+# and the model on the same step
 set -euo pipefail
 
 . "$(dirname "$0")/../lib/common.sh"
 cd "$run"
+model=$root/build/model/mikal_model
+[ -x "$model" ] || { echo "missing $model: run make all first" >&2; exit 1; }
 
 target=1.2e9       # output frequency
 nint=24
@@ -248,13 +251,26 @@ EOF
 spice loop.sp
 
 "$cycles" lock loop.txt --ref 'v(ref)' --a 'v(pha)' --b 'v(phb)' --vth "$half" \
-  --period 20e-9 --last "$last" > lock.txt
+  --period 20e-9 --last "$last" --errors errors.txt > lock.txt
 points=$(awk -F= '/Transient timepoints/ { gsub(/ /, "", $2); v = $2 } END { print v }' loop.log)
 seconds=$(awk -F= '/Transient analysis time/ { gsub(/ /, "", $2); v = $2 } END { print v }' loop.log)
 [[ $points =~ ^[0-9]+$ && $seconds =~ ^[0-9.eE+-]+$ ]] || { echo "no time-point count in loop.log" >&2; exit 1; }
 
+# 4. the model on the same phase step. The model's parameters come from the
+# model bench's decks at this corner, in a folder of their own. The first
+# reference cycle is dropped, because the pump was muted in it.
+mkdir -p params
+SIGNOFF_DIR=$run/params bash "$root/bench/model/run.sh" --params-only > params.out 2> params.err \
+  || { tail -5 params.err >&2; echo "the model's parameter decks failed" >&2; exit 1; }
+params_cpu=$(figure cpu_s params.out)
+awk '!/^#/ && $1 >= 1' errors.txt > pumped.txt
+{ time "$model" --params params/params.txt --out match --band "$band" --trim "$trim" --compare pumped.txt match \
+    > match.out 2> match.err; } 2> match.time || { tail -5 match.err >&2; echo "the model's match failed" >&2; exit 1; }
+match_cpu=$(awk '{ print $1 + $2 }' match.time)
+
 # figures
 cat lock.txt
+cat match.out
 echo "power_mw = $(figure power_mw loop.log)"
 echo "band = $band"
 echo "trim = $trim"
@@ -265,4 +281,5 @@ echo "z_fc_kohm = $(calc "$zfc / 1e3")"
 echo "points_per_period = $(calc "$points / (($tref + $hold_after) * $target)")"
 echo "seconds_per_point = $(calc "$seconds / $points")"
 echo "loop_cpu_s = $(awk '{ print $1 + $2 }' loop.time)"
-echo "cpu_s = $cpu"
+echo "params_cpu_s = $params_cpu"
+echo "cpu_s = $(calc "$cpu + $params_cpu + $match_cpu")"
