@@ -32,29 +32,45 @@ the loop keeps its 2 MHz bandwidth at a fractional N.
             +--------------------------------+
 ```
 
-The blocks and their ports are in [doc/blocks.rst](doc/blocks.rst), the loop
+The control logic (`mikal_top`) wraps the loop path with an APB register
+block, the start-up sequencer (band search, pump trim, lock detection and the
+re-search after a lasting loss of lock) and the standby controller. An
+event-driven C++ model runs the real logic, compiled by Verilator, around
+blocks fitted to short transistor decks at each corner, and carries
+calibration, bandwidth, spurs and the jitter estimate.
+
+The blocks and their ports are in [doc/blocks.rst](doc/blocks.rst), the
 logic in [rtl/README.rst](rtl/README.rst) and its co-simulation in
-[bench/cosim/README.rst](bench/cosim/README.rst). The behavioural loop that
-proved the residue alignment before any transistor went in is described in
+[bench/cosim/README.rst](bench/cosim/README.rst). The model is described in
+[model/README.rst](model/README.rst), the decks that fit it in
+[bench/model/README.rst](bench/model/README.rst), the logic bench around it in
+[bench/logic/README.rst](bench/logic/README.rst), the transistor DAC run in
+[bench/dac/README.rst](bench/dac/README.rst) and the readouts in
+[readout/README.md](readout/README.md). The behavioural loop that proved the
+residue alignment before any transistor went in is described in
 [bench/behavioural/README.rst](bench/behavioural/README.rst). Design failures
-and their fixes are kept in [doc/failures.rst](doc/failures.rst), and the
-review of the plan in [doc/design_review.rst](doc/design_review.rst).
+and their fixes are kept in [doc/failures.rst](doc/failures.rst), the
+recorded attempts at rows still missed in `doc/attempts/`, and the review of
+the plan in [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up and use
 
 On a fresh machine with the tools listed below, two commands do everything:
 
 ```
-make loop     # builds the readouts and the logic library, then runs the transistor loop at tt
-make test     # readout, logic and co-simulation tests
+make loop     # builds the readouts, the model and the logic library, then runs the transistor loop at tt
+make test     # readout, model, logic and co-simulation tests
 ```
 
-`make loop` prints the settled phase error, the power and the run's CPU time.
-Any bench runs alone at one corner with `make bench-NAME CORNER=ss` (vco,
-drift, bias, filter_ac, loop, tencycle, and the longer block sweeps divider,
-retimer, pump, opamp and outbuf). `make behavioural` runs the behavioural
-loop. `.ci/run` is CI: it builds from source, runs the tests, runs
-`signoff run` on each configuration in `signoff/` and prints
+`make loop` prints the settled phase error, the power, the model's match with
+the same phase step and the run's CPU time. Any bench runs alone at one corner
+with `make bench-NAME CORNER=ss` (vco, drift, bias, filter_ac, model, loop,
+dac, and the longer block sweeps divider, retimer, pump, opamp and outbuf),
+and `make bench-logic` runs the logic bench. The crossings of the short block
+benches run with `make crossing-NAME CROSSING=ss_cold` (ss_cold, ff_hot_low,
+ss_rc_low, ff_rc_high, from `bench/crossings.toml`). `make behavioural` runs
+the behavioural loop. `.ci/run` is CI: it builds from source, runs the tests,
+runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`.
 
 The project needs these tools where the machine image puts them: ngspice 45
@@ -67,78 +83,114 @@ failed stands in `signoff/pending` with its reason.
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas
-and estimated wire loads), except the behavioural loop, which runs ideal
-models around the real loop logic. The run that made each figure is named
-with it (`make bench-NAME CORNER=...`, which is `signoff sim`). No block is
-drawn yet, so no figure comes from an extracted layout.
+and estimated wire loads) or from the model fitted to it, except the
+behavioural loop, which runs ideal models around the real loop logic. The run
+that made each figure is named with it (`make bench-NAME CORNER=...`, which is
+`signoff sim`, on the committed design). No block is drawn yet, so no figure
+comes from an extracted layout. The model's jitter is an estimate from
+simulated sensitivities and device noise.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency | at most 0.8 GHz | 0.602 | 0.583 | 0.641 | vco |
-| range_high, highest frequency | at least 1.2 GHz | 1.580 | 1.412 | 1.859 | vco |
-| band_overlap, least overlap | at least 2% | 10.7 | 5.65 | 15.9 | vco |
-| power at 1.2 GHz | at most 22 mW | 7.87 | 7.23 (not a row) | 8.67 (not a row) | loop |
-| lock_tt, settled phase error | at most 50 ps | 17.8 | tt only | tt only | loop |
-| lock, settled phase error | at most 50 ps | 17.8 | 43.5 | 181 (missed) | loop |
-| drift (own row) | at most 5% | 58.6 (missed) | not run | not run | drift |
-| filter_margin (own row) | at least 55 deg | 60.8 | 57.5 | 62.2 | filter_ac |
-| trim_steps (own row) | at most 6% | 5.93 | 5.92 | 5.95 | bias |
-| bias_startup (own row) | 0 | 0 | 0 | 0 | bias |
-| retimer_edges (own row) | 0 | not run | 0 | 0 | tencycle |
-| loop_clock (own row) | 0 | not run | 0 | 0 | tencycle |
-| divider_pattern (own row) | 0 | not run | 0 | 0 | tencycle |
-| dac_cancel (own row) | at least 15 dB | not run | 20.4 | 26.6 | tencycle |
+| range_low, lowest frequency | at most 0.8 GHz | 0.616 | 0.480 | 0.778 | schematic, vco |
+| range_high, highest frequency | at least 1.2 GHz | 1.602 | 1.285 | 1.988 | schematic, vco |
+| band_overlap, least overlap | at least 2% | 17.5 | 15.0 | 21.1 | schematic, vco |
+| jitter, 100 kHz to 25 MHz at N = 23.25 | at most 15 ps | 28.65 (missed) | tt only | tt only | model, model |
+| frac_spur_gain, five samples | at least 15 dB | 38.6 | 36.8 | 41.3 | model, model |
+| relock after 1 ms of standby | at most 3 us | not built | not built | not built | model |
+| ref_spur | at most -32 dBc | ss only | not built | ss only | extracted layout, refspur |
+| bandwidth_low after trim | at least 1.6 MHz | 1.84 | 1.91 | 1.92 | model, model |
+| bandwidth_high after trim | at most 2.4 MHz | 2.00 | 2.03 | 2.19 | model, model |
+| phase_margin after trim | at least 55 deg | 63.0 | 61.3 | 64.3 | model, model |
+| power at 1.2 GHz | at most 22 mW | 7.88 | tt only | tt only | schematic, loop |
+| model_match, step response | at most 20% | 24.5 (missed) | not run | not run | model and schematic, loop |
+| lock_tt, settled phase error | at most 50 ps | 41.0 | tt only | tt only | schematic, loop |
+| lock, settled phase error | at most 50 ps | 41.0 | 137 (missed) | 31.9 | schematic, loop |
+| logic_bench, failed checks | 0 | 0 (3 listed misses) | no corner | no corner | model, logic |
+| flow_setup, flow_hold, flow_violations | 0 | not built | not built | not built | flow |
+| calibration_range (own row) | 0 unlocked targets | 0 | 2 (missed) | 2 (missed) | model, model |
+| drift (own row) | at most 5% | 4.22 | 7.14 (missed) | 4.75 | schematic, drift |
+| tuning_margin (own row) | at least 0% | 0.55 | -3.90 (missed) | 1.34 | schematic, drift |
+| filter_margin (own row) | at least 55 deg | ss only | 57.5 | ss only | schematic, filter_ac |
+| trim_steps (own row) | at most 6% | 5.93 | 5.92 | 5.95 | schematic, bias |
+| bias_startup (own row) | 0 | 0 | 0 | 0 | schematic, bias |
+| retimer_edges (own row) | 0 | 0 | 0 | 0 | schematic, dac |
+| loop_clock (own row) | 0 | 0 | 0 | 0 | schematic, dac |
+| divider_pattern (own row) | 0 | 0 | 0 | 0 | schematic, dac |
+| dac_cancel (own row) | at least 15 dB | 20.7 | 20.4 | 26.5 | schematic, dac |
+| dac_charge (own row) | at most 1 unit | 0.41 | 0.42 | 0.25 | schematic, dac |
+| dac_selects (own row) | 0 | 0 | 0 | 0 | schematic, dac |
 | behavioural_spur_gain (own row) | at least 15 dB | 38.8 | no corner | no corner | behavioural |
 
-The rows for jitter, fractional spur gain, relock, reference spur,
-bandwidth, phase margin, the model's match, the logic bench and the logic
-flow wait for parts that are not built yet, and stand in `signoff/pending`.
+The frac_spur_gain figures are the least of five mismatch samples at each
+corner (38.6 to 41.4 dB at tt). The model's bandwidth, margin and calibration
+figures come from a sweep of N = 16 to 24 with a pair across a band edge, in
+which the logic itself searches the band and trims the pump. At ss the two
+highest targets (N = 23.9 and 24) and at ff the two lowest (16 and 17.5)
+end in CAL_FAIL, because at 0.9 V no band brackets them, so the bandwidth
+figures there cover the other eight targets.
 
 Other figures of the same runs:
 
-| Figure | tt | ss | ff | Run |
+| Figure | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| worst local gain over the 0.7 to 1.1 V secant, 0.5 to 1.4 V | 0.93 to 1.02 | 0.91 to 1.03 | 0.87 to 1.03 | vco |
-| ring gain at 1.2 GHz, MHz/V | 186 | 118 | not read | vco |
-| ring and buffer power, mW | 2.06 | 1.87 | 2.33 | vco |
-| unit current over the trim codes, uA | 3.53 to 20.98 | 2.89 to 17.12 | 4.35 to 25.96 | bias |
-| filter impedance at 2 MHz, kOhm | 11.61 | 13.48 | 9.87 | filter_ac |
-| dump follower impedance at 2 MHz, Ohm | 37 | 57 | 24 | filter_ac |
-| loop band, trim and preset vctrl | 6, 16, 0.964 V | 3, 24, 0.793 V | 9, 8, 0.862 V | loop |
-| loop points per ring period, seconds per point | 46.7, 0.045 | 43.5, 0.043 | 47.8, 0.050 | loop |
+| ring gain at the 1.2 GHz band, MHz/V | 249 | 210 | 299 | schematic, vco |
+| ring gain over all bands, MHz/V | 149 to 290 | 105 to 211 | 220 to 414 | schematic, vco |
+| ring and buffer power at 1.2 GHz, mW | 2.16 | 1.78 | 2.59 | schematic, vco |
+| ring phase noise at 1 MHz, dBc/Hz | -75.7 | | | estimate, model |
+| jitter by source: ring, op-amp, bias, pump, reference, residue, ps | 28.6, 0.8, 0.7, 0.4, 0.3, 0.3 | | | estimate, model |
+| unit current over the trim codes, uA | 3.53 to 20.98 | 2.89 to 17.12 | 4.35 to 25.96 | schematic, bias |
+| filter impedance at 2 MHz, kOhm | 11.61 | 13.48 | 9.87 | schematic, filter_ac |
+| pump charge per unit of edge offset against its DC current | 0.69 | 0.71 | 0.84 | schematic, dac |
+| loop band, trim and preset vctrl | 6, 11, 0.910 V | 0, 15, 0.980 V | 15, 6, 0.928 V | schematic, loop |
 
 The transistor loop starts from the band and vctrl that its own tuning deck
 finds for 1.2 GHz and from the trim code that puts the bandwidth at 2 MHz,
-with the reference 300 ps ahead of the first retimed edge, and runs for
-0.9 us. The phase error is the largest of the last 20 reference cycles, taken
-between each reference edge and the earlier of the two retimed edges. At tt
-it falls from 279 ps to 4 ps within 440 ns and then drifts to 18 ps. At ff
-the second retimed edge came about one ring period earlier against the
-reference than the first, so the loop started from -590 ps instead of
-+280 ps, overshot to +194 ps and had come down only to 83 ps by the last
-cycle. The lock row therefore stays open at ff.
+with the reference placed 300 ps ahead of the second retimed edge (the first
+divider cycle after reset has its own length), and runs for 0.9 us. The pump
+is unmuted just before that edge. The phase error is the largest of the last
+20 reference cycles, taken between each reference edge and the earlier of the
+two retimed edges. The same run is a phase step from lock, so the loop bench
+fits the model at its corner, locks it on the same band and trim, applies the
+same step, and prints the largest difference of the two responses, each about
+its own settled error, as a share of the step (`step_err_pct`).
 
-CPU time of each bench in CI, in seconds on one core:
+The loop figures above come from runs of the loop bench before the model
+comparison was added to it, and the match figure at tt from that comparison
+run on the tt run's waveforms afterwards, so the model was fitted to the
+ring before the filter on its mirror gate (the tuning moved by under 0.1%).
+At tt the error falls from 279 ps to -44 ps within 400 ns and creeps back to
+-9 ps, and the model recovers about twice as fast in the first 100 ns (24.5%
+of the step). At ss the loop overshoots to -151 ps and has crept back only to
+-109 ps at the end, so the lock row stays open there.
+
+CPU time of each bench in CI, in seconds on one core, from the runs above:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 107 | 82 | 129 |
-| drift | 69 | not run | not run |
+| vco | 86 | 80 | 113 |
+| drift | 108 | 110 | 107 |
 | bias | 15 | 16 | 16 |
 | filter_ac | 1 | 1 | 1 |
-| tencycle | not run | 3554 | 3853 |
-| loop | 2916 | 2582 | 3305 |
+| model, each of 7 runs a corner | 140 | 120 | 140 |
+| dac | 1627 | 1301 | 1643 |
+| loop, with about 110 more for the model's parameters | 2902 | 2646 | 3242 |
+| logic (no corner) | 77 | no corner | no corner |
 | behavioural (no corner) | 88 | no corner | no corner |
 
-The loop and the ten-cycle run are far above the 5 CPU minutes that the
-other benches keep to, so CI takes about 75 minutes on 8 cores (the last
-clean-clone run), not 30. The block sweeps of the divider, retimer, pump, op-amp and output
-buffer take 6 to 26 CPU minutes each and run as make targets
-(`bench/blocks.toml`) outside CI.
+The loop and the dac bench are far above the 5 CPU minutes that the other
+benches keep to, so CI takes over an hour on 8 cores, not 30 minutes, which
+the pending list records. The block sweeps of the divider, retimer, pump,
+op-amp and output buffer take 6 to 26 CPU minutes each and run as make
+targets (`bench/blocks.toml`) outside CI.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part of the
-specification that is not built yet, each with its reason. The model, the
-control logic, the retimer layout, the logic flow, standby and the datasheet
-are still to come, so the rows that rest on them are open.
+specification that is not built yet, each with its reason, and CI prints it.
+The rows still missed are the jitter (the ring's bias noise), the ring's drift
+and tuning margin at ss, and the calibration range at the ends of the band
+bank at ss and ff. The hold bench and the model's standby case (row relock),
+the retimer layout (row ref_spur), the logic flow and the datasheet are still
+to come. The logic bench's three listed misses are printed by the bench and
+listed there too.
