@@ -13,27 +13,31 @@ Plan
 ==== ================================================ ============= ============================================== ==============================================
 No.  Failing case                                     Severity      Fix                                            Covered by
 ==== ================================================ ============= ============================================== ==============================================
-1    ss with trim at 2.4 MHz: R3C3, a slow op-amp     misses row 6  R1 12 kOhm, C1 40 pF, C2 1.2 pF, R3 1 kOhm,    row ``filter_margin`` (``filter_ac`` at ss,
-     and 3 ns of delay leave 46 degrees of margin                   C3 4 pF, op-amp of 100 MHz loaded              phase at 2.4 MHz with 5.7 ns of delay); row
-                                                                                                                   ``phase_margin`` comes with the model
-2    N = 16.4: the search keeps a band that needs     blocks lock   count the neighbour codes and keep the         not built yet (control logic)
-     1.55 V, and nothing times out                                  nearest; 2000-cycle timeout, one retry,
-                                                                    CAL_FAIL
+1    ss with trim at 2.4 MHz: R3C3, a slow op-amp     misses row 6  R1 12 kOhm, C1 40 pF, C2 1.2 pF, R3 1 kOhm,    rows phase_margin and filter_margin (model
+     and 3 ns of delay leave 46 degrees of margin                   C3 4 pF, op-amp of 100 MHz loaded              bench: 61.3 to 64.3 degrees over the bandwidth
+                                                                                                                   sweep at tt, ss and ff)
+2    N = 16.4: the search keeps a band that needs     blocks lock   count the neighbour codes and keep the         row logic_bench (logic_bands and logic_no_band
+     1.55 V, and nothing times out                                  nearest; 2000-cycle timeout, one retry,        on each table); the ff table keeps one near
+                                                                    CAL_FAIL                                       tie, a listed miss
 3    4-bit binary bank: the fastest step exceeds      misses row 1  5-bit bank, largest step 6.3%                  rows ``range_low``, ``range_high``,
      one band's span                                                                                               ``band_overlap``; ``vco`` prints every pair
-4    ss, N = 24, Kv 80 MHz/V needs more than the      misses row 6  trim 3.5 to 21 uA in steps under 6%,           ``bias`` prints all 32 codes; the trim logic
-     trim top; 512-cycle counts too coarse                          2048-cycle counts                              is not built yet
+4    ss, N = 24, Kv 80 MHz/V needs more than the      misses row 6  trim 3.5 to 21 uA in steps under 6%,           row logic_bench (logic_trim at 118, 273 and
+     trim top; 512-cycle counts too coarse                          2048-cycle counts                              347 MHz/V, and CAL_FAIL at 69); rows
+                                                                                                                   bandwidth_low and bandwidth_high (model bench)
 5    swap changes while the late pulse is high, so    blocks lock   loop logic clocked on the falling edge of      rows ``retimer_edges`` and ``loop_clock``
-     detector A sees a second edge                                  (pha OR phb)                                   (``tencycle`` at ss and ff), and the logic
+     detector A sees a second edge                                  (pha OR phb)                                   (bench ``dac`` at every corner), and the logic
                                                                                                                    testbench with swap toggled
-6    lock at 1.25 to 1.4 V, where the local gain is   misses row 6  degenerated V-to-I and nearest-band search     ``vco`` prints ``kv_ratio_min`` and
-     up to twice the trimmed secant                                                                                ``kv_ratio_max``; the model sweep is not built
-7    loop and model runs exceed the CI time           CI time       2.5 us loop from near lock, short model decks  the loop bench prints its CPU time, points per
-                                                                                                                   ring period and seconds per point
+6    lock at 1.25 to 1.4 V, where the local gain is   misses row 6  degenerated V-to-I and nearest-band search     rows bandwidth_low, bandwidth_high and
+     up to twice the trimmed secant                                                                                phase_margin (model bench at the settled vctrl
+                                                                                                                   of each target)
+7    loop and model runs exceed the CI time           CI time       2.5 us loop from near lock, short model decks  the loop bench prints its CPU time; the model
+                                                                                                                   bench takes about 2.5 CPU minutes a run; CI
+                                                                                                                   time is on the pending list
 8    hold at ff and 105 C: leakage through the        relock        T-switches with their middle at Vr on both     switches built in ``loop_filter``; the hold
      reset switch droops the held filter                            summing-node switches                          bench is not built yet
-9    exit from standby raises a false loss-of-lock,   wrong status  mask loss-of-lock to the first lock; reset     not built yet (standby controller)
-     and a parked TSPC stage loses its state                        the divider in standby
+9    exit from standby raises a false loss-of-lock,   wrong status  mask loss-of-lock to the first lock; reset     row logic_bench (logic_standby reads the
+     and a parked TSPC stage loses its state                        the divider in standby                         sticky bit after exit); the model's relock
+                                                                                                                   case is not built yet
 ==== ================================================ ============= ============================================== ==============================================
 
 First blocks
@@ -42,15 +46,16 @@ First blocks
 ==== ================================================ ============= ============================================== ==============================================
 No.  Failing case                                     Severity      Fix                                            Covered by
 ==== ================================================ ============= ============================================== ==============================================
-10   ring frequency rises steeply with temperature,   misses row 1  ring current flat over supply and temperature, row ``drift`` (``drift`` bench, four
-     so the crossings miss the range                                wider band bank                                extremes at each corner); crossings run is
-                                                                                                                   not done yet
-11   block benches too long for 21 model runs         CI time       the model measures with short decks of its own not built yet (model)
-12   no transistor run exercises the DAC              cancellation  transistor run at N = 23.25, DAC on and off    row ``dac_cancel`` (``tencycle`` at ss and
-                                                      unproven                                                     ff); the per-cycle comparison with the model
-                                                                                                                   is not built yet
-13   the retimer holds the edge up to four ring       1 to 2        the model takes each band's measured delay     ``filter_margin`` counts 5.7 ns; the model is
-     periods                                          degrees                                                      not built yet
+10   ring frequency rises steeply with temperature,   misses row 1  ring current flat over supply and temperature, rows drift and tuning_margin (met at tt and
+     so the crossings miss the range                                wider band bank                                ff, open at ss); the ring covers the range at
+                                                                                                                   all four crossings (doc/blocks.rst)
+11   block benches too long for 21 model runs         CI time       the model measures with short decks of its own the model bench's own decks, 102 to 139 CPU
+                                                                                                                   seconds a run
+12   no transistor run exercises the DAC              cancellation  transistor run at N = 23.25, DAC on and off    rows dac_cancel and dac_charge (bench dac at
+                                                      unproven                                                     every corner): a reversed select reads 10.7
+                                                                                                                   units against 0.4
+13   the retimer holds the edge up to four ring       1 to 2        the model takes each band's measured delay     row phase_margin: the model counts the
+     periods                                          degrees                                                      measured divider delay and retimer latency
 ==== ================================================ ============= ============================================== ==============================================
 
 Changed plan
@@ -59,14 +64,18 @@ Changed plan
 ==== ================================================ ============= ============================================== ==============================================
 No.  Failing case                                     Severity      Fix                                            Covered by
 ==== ================================================ ============= ============================================== ==============================================
-14   calibrate hot at 1.71 V, cool to -40 C at        lock lost     drift at most 5% between any two points;       row ``drift``; the re-search after a lasting
-     1.89 V: the ss ring has only 4.9% of tuning                    tuning covers half a step, drift and 1%        loss of lock is not built yet
-15   no bench runs the transistor divider with the    late modulus  the ten-cycle run has the transistor divider   row ``divider_pattern`` (23, 23, 23, 24 and
-     modulator at a fractional N                      passes        and the logic                                  16, 17 at ss and ff)
-16   CI no longer fits in 30 minutes                  CI time       every CI bench under 5 CPU minutes a corner    the README's CPU table; the block benches of
-                                                                    but the loop                                   divider, retimer and op-amp are still longer
-17   standby exit starts 4.5 to 6.2 ns late           relock        shorten the first cycle after exit by the      not built yet (standby controller, model)
-                                                                    measured latency
+14   calibrate hot at 1.71 V, cool to -40 C at        lock lost     drift at most 5% between any two points;       rows drift and tuning_margin; logic_drift in
+     1.89 V: the ss ring has only 4.9% of tuning                    tuning covers half a step, drift and 1%        the logic bench with the re-search after a
+                                                                                                                   lasting loss of lock (the ss table is a listed
+                                                                                                                   miss)
+15   no bench runs the transistor divider with the    late modulus  the ten-cycle run has the transistor divider   row divider_pattern (bench dac at every
+     modulator at a fractional N                      passes        and the logic                                  corner)
+16   CI no longer fits in 30 minutes                  CI time       every CI bench under 5 CPU minutes a corner    the README's CPU table; the loop and the dac
+                                                                    but the loop                                   bench are still longer, which the pending list
+                                                                                                                   records
+17   standby exit starts 4.5 to 6.2 ns late           relock        shorten the first cycle after exit by the      the logic shortens the first cycle after exit
+                                                                    measured latency                               by LAT ring periods; the transistor exit run
+                                                                                                                   is not built yet
 ==== ================================================ ============= ============================================== ==============================================
 
 Second review of the plan
@@ -75,14 +84,28 @@ Second review of the plan
 ==== ================================================ ============= ============================================== ==============================================
 No.  Failing case                                     Severity      Fix                                            Covered by
 ==== ================================================ ============= ============================================== ==============================================
-18   cold start at 1.89 V, then 1.71 V and heating:   lock lost     as 10 and 14                                   row ``drift``; the model's ramp case is not
-     Vctrl runs out on a fixed band                                                                                built yet
-19   the dumped pump current lifts an unbuffered Vr   bandwidth     dump into the filter's own Vr follower, never  ``filter_ac`` prints the follower's impedance
-     ladder and raises the bandwidth                  +45%          the ladder                                     (``zdump_2m_ohm``); the model fit is not built
-20   a reversed select passes every transistor row    cancellation  transistor run at N = 23.25, DAC on and off    row ``dac_cancel``
+18   cold start at 1.89 V, then 1.71 V and heating:   lock lost     as 10 and 14                                   row drift; logic_drift ramps the ring by 5%
+     Vctrl runs out on a fixed band                                                                                and by the measured drift after calibration
+19   the dumped pump current lifts an unbuffered Vr   bandwidth     dump into the filter's own Vr follower, never  filter_ac prints the follower's impedance
+     ladder and raises the bandwidth                  +45%          the ladder                                     (zdump_2m_ohm); the model bench measures the
+                                                                                                                   filter at each corner
+20   a reversed select passes every transistor row    cancellation  transistor run at N = 23.25, DAC on and off    rows dac_cancel and dac_charge
      at N = 24                                        unproven
-21   a DIV write while locked or in standby keeps     lock lost     an accepted change of N clears lock and reruns not built yet (register block)
-     the old band                                                   band search and trim
+21   a DIV write while locked or in standby keeps     lock lost     an accepted change of N clears lock and reruns row logic_bench (logic_div_change, while
+     the old band                                                   band search and trim                           running and in standby)
 22   the drawn retimer has no DRC or LVS in a         layout        a configuration of kind analog for it          not built yet (retimer layout)
      configuration of kind models                     faults pass
+==== ================================================ ============= ============================================== ==============================================
+
+Model runs
+----------
+
+==== ================================================ ============= ============================================== ==============================================
+No.  Failing case                                     Severity      Fix                                            Covered by
+==== ================================================ ============= ============================================== ==============================================
+23   ff, N = 16: at 0.9 V the slowest band runs above misses a      none yet; the band bank must span about 2.5 to row ``calibration_range`` (model bench)
+     0.8 GHz, and at ss the fastest band runs below   range end     1 at 0.9 V, or the search must try the end
+     1.2 GHz, so the search brackets no band                        band's tuning before it gives up
+24   tt, N = 23.25: bias noise common to the six      misses row 2  filter on the fixed-current mirror (28.65 ps);  row ``jitter`` (model bench)
+     starvers puts the ring at -75.7 dBc/Hz at 1 MHz                the vbn diode's noise needs more bias current
 ==== ================================================ ============= ============================================== ==============================================
