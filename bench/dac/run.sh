@@ -191,7 +191,11 @@ wrdata ${name}_dac$dac.txt $vectors
 EOF
   decks+=("${name}_dac$dac.sp")
 done
-spice_parallel "${decks[@]}"
+# One at a time: each of these decks takes about 2 GB, and sign-off runs the
+# corners and the transistor loops beside them.
+for deck in "${decks[@]}"; do
+  spice "$deck"
+done
 
 # Per-cycle readout, with the cancellation where a DAC-off run exists and the
 # pump equation on every run. The first reference cycle is not judged, because

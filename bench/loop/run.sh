@@ -257,16 +257,24 @@ seconds=$(awk -F= '/Transient analysis time/ { gsub(/ /, "", $2); v = $2 } END {
 [[ $points =~ ^[0-9]+$ && $seconds =~ ^[0-9.eE+-]+$ ]] || { echo "no time-point count in loop.log" >&2; exit 1; }
 
 # 4. the model on the same phase step. The model's parameters come from the
-# model bench's decks at this corner, in a folder of their own. The first
-# reference cycle is dropped, because the pump was muted in it.
-mkdir -p params
-SIGNOFF_DIR=$run/params bash "$root/bench/model/run.sh" --params-only > params.out 2> params.err \
-  || { tail -5 params.err >&2; echo "the model's parameter decks failed" >&2; exit 1; }
-params_cpu=$(figure cpu_s params.out)
-awk '!/^#/ && $1 >= 1' errors.txt > pumped.txt
-{ time "$model" --params params/params.txt --out match --band "$band" --trim "$trim" --compare pumped.txt match \
-    > match.out 2> match.err; } 2> match.time || { tail -5 match.err >&2; echo "the model's match failed" >&2; exit 1; }
-match_cpu=$(awk '{ print $1 + $2 }' match.time)
+# model bench's decks at this corner, in a folder of their own, run from the
+# project's root as sign-off runs them. The first
+# reference cycle is dropped, because the pump was muted in it. A failure here
+# leaves step_err_pct unprinted, so row model_match fails, while the
+# transistor figures above still stand.
+params_cpu=0
+match_cpu=0
+model_match() {
+  mkdir -p params || return 1
+  (cd "$root" && SIGNOFF_DIR=$run/params bash bench/model/run.sh --params-only) > params.out 2> params.err \
+    || { tail -5 params.err >&2; echo "the model's parameter decks failed" >&2; return 1; }
+  params_cpu=$(figure cpu_s params.out) || return 1
+  awk '!/^#/ && $1 >= 1' errors.txt > pumped.txt || return 1
+  { time "$model" --params params/params.txt --out match --band "$band" --trim "$trim" --compare pumped.txt \
+      match > match.out 2> match.err; } 2> match.time || { tail -5 match.err >&2; echo "the model's match failed" >&2; return 1; }
+  match_cpu=$(awk '{ print $1 + $2 }' match.time) || return 1
+}
+model_match || { echo "no model comparison at this corner" >&2; rm -f match.out; touch match.out; }
 
 # figures
 cat lock.txt
