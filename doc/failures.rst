@@ -260,3 +260,25 @@ Bias
   switch (a 4 um pfet) leaks about 60 nA there into 900 kOhm. An nfet now
   pulls the ladder's top to ground while the bias is off. At tt Vr is
   unchanged (0.899 V), and the crossing run then gave no fault.
+
+Model, logic bench and CI
+-------------------------
+
+- The loop's tuning deck measured twelve ring periods in a 30 ns transient.
+  With the new ring the slowest bands at ss run near 0.48 GHz, so the search
+  at ss stopped with a measure out of its interval. The deck now runs 50 ns.
+- The first CI run with the model and the dac bench was killed by the
+  kernel's out-of-memory handler: each transistor loop and each judged dac
+  deck takes about 2 GB, and three loops with nine dac decks at once passed
+  the machine's 23 GB. The dac decks of a corner now run one after the other.
+- The loop bench called the model bench's decks from its own run folder, so
+  the shared bench library took that folder as the project root and found no
+  readouts. The call now runs from the root. A failure of the comparison with
+  the model no longer voids the transistor figures of the same run.
+- The logic bench judged the nearest band against the tuning table at 0.9 V,
+  while the search runs with the filter in reset at Vr, which is 0.854 V at
+  ss and 0.944 V at ff. On the fitted tables that read as 80 wrong bands. The
+  checks now use the table's Vr.
+- The model exited non-zero when one target of its bandwidth sweep did not
+  lock, which voided every figure of the run at ss and ff. Unlocked targets
+  are now a figure of their own (row calibration_range).
