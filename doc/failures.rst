@@ -277,7 +277,8 @@ Model, logic bench and CI
   the model no longer voids the transistor figures of the same run.
 - The logic bench judged the nearest band against the tuning table at 0.9 V,
   while the search runs with the filter in reset at Vr, which is 0.854 V at
-  ss and 0.944 V at ff. On the fitted tables that read as 80 wrong bands. The
+  ss and 0.944 V at ff. On the fitted tables that read as dozens of wrong
+  bands at ss and ff. The
   checks now use the table's Vr.
 - The model exited non-zero when one target of its bandwidth sweep did not
   lock, which voided every figure of the run at ss and ff. Unlocked targets
