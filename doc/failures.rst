@@ -278,8 +278,7 @@ Model, logic bench and CI
 - The logic bench judged the nearest band against the tuning table at 0.9 V,
   while the search runs with the filter in reset at Vr, which is 0.854 V at
   ss and 0.944 V at ff. On the fitted tables that read as dozens of wrong
-  bands at ss and ff. The
-  checks now use the table's Vr.
+  bands at ss and ff. The checks now use the table's Vr.
 - The model exited non-zero when one target of its bandwidth sweep did not
   lock, which voided every figure of the run at ss and ff. Unlocked targets
   are now a figure of their own (row calibration_range).
