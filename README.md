@@ -103,9 +103,9 @@ simulated sensitivities and device noise.
 | bandwidth_high after trim | at most 2.4 MHz | 2.00 | 2.03 | 2.19 | model, model |
 | phase_margin after trim | at least 55 deg | 63.0 | 61.3 | 64.3 | model, model |
 | power at 1.2 GHz | at most 22 mW | 7.88 | tt only | tt only | schematic, loop |
-| model_match, step response | at most 20% | 24.5 (missed) | not run | not run | model and schematic, loop |
-| lock_tt, settled phase error | at most 50 ps | 41.0 | tt only | tt only | schematic, loop |
-| lock, settled phase error | at most 50 ps | 41.0 | 137 (missed) | 31.9 | schematic, loop |
+| model_match, step response | at most 20% | 24.5 (missed) | 22.8 (missed) | 27.4 (missed) | model and schematic, loop |
+| lock_tt, settled phase error | at most 50 ps | 41.1 | tt only | tt only | schematic, loop |
+| lock, settled phase error | at most 50 ps | 41.1 | 137 (missed) | 32.0 | schematic, loop |
 | logic_bench, failed checks | 0 | 0 (3 listed misses) | no corner | no corner | model, logic |
 | flow_setup, flow_hold, flow_violations | 0 | not built | not built | not built | flow |
 | calibration_range (own row) | 0 unlocked targets | 0 | 2 (missed) | 2 (missed) | model, model |
@@ -155,16 +155,14 @@ fits the model at its corner, locks it on the same band and trim, applies the
 same step, and prints the largest difference of the two responses, each about
 its own settled error, as a share of the step (`step_err_pct`).
 
-The loop figures above come from runs of the loop bench before the model
-comparison was added to it, and the match figure at tt from that comparison
-run on the tt run's waveforms afterwards, so the model was fitted to the
-ring before the filter on its mirror gate (the tuning moved by under 0.1%).
-At tt the error falls from 279 ps to -44 ps within 400 ns and creeps back to
--9 ps, and the model recovers about twice as fast in the first 100 ns (24.5%
-of the step). At ss the loop overshoots to -151 ps and has crept back only to
+The loop figures above come from the clean-clone CI run of the commit that
+added the comparison with the model. At tt the error falls from 279 ps to
+-44 ps within 400 ns and creeps back to -9 ps, and the model recovers about
+twice as fast in the first 100 ns (24.5% of the step, 22.8% at ss and 27.4%
+at ff). At ss the loop overshoots to -151 ps and has crept back only to
 -109 ps at the end, so the lock row stays open there.
 
-CPU time of each bench in CI, in seconds on one core, from the runs above:
+CPU time of each bench, in seconds on one core, from the runs above (the loop and dac rows from the CI run):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -173,14 +171,14 @@ CPU time of each bench in CI, in seconds on one core, from the runs above:
 | bias | 15 | 16 | 16 |
 | filter_ac | 1 | 1 | 1 |
 | model, each of 7 runs a corner | 140 | 120 | 140 |
-| dac | 1627 | 1301 | 1643 |
-| loop, with about 110 more for the model's parameters | 2902 | 2646 | 3242 |
+| dac | 1339 | 1234 | 1519 |
+| loop, with the model's parameters and match | 3033 | 2659 | 3578 |
 | logic (no corner) | 77 | no corner | no corner |
 | behavioural (no corner) | 88 | no corner | no corner |
 
 The loop and the dac bench are far above the 5 CPU minutes that the other
-benches keep to, so CI takes over an hour on 8 cores, not 30 minutes, which
-the pending list records. The block sweeps of the divider, retimer, pump,
+benches keep to, so CI takes about 70 minutes on 8 cores (the last
+clean-clone run), not 30, which the pending list records. The block sweeps of the divider, retimer, pump,
 op-amp and output buffer take 6 to 26 CPU minutes each and run as make
 targets (`bench/blocks.toml`) outside CI.
 
