@@ -106,7 +106,7 @@ simulated sensitivities and device noise.
 | model_match, step response | at most 20% | 24.5 (missed) | 22.8 (missed) | 27.4 (missed) | model and schematic, loop |
 | lock_tt, settled phase error | at most 50 ps | 41.1 | tt only | tt only | schematic, loop |
 | lock, settled phase error | at most 50 ps | 41.1 | 137 (missed) | 32.0 | schematic, loop |
-| logic_bench, failed checks | 0 | 0 (3 listed misses) | no corner | no corner | model, logic |
+| logic_bench, failed checks | 0 | 0 (31 listed misses) | no corner | no corner | model, logic |
 | flow_setup, flow_hold, flow_violations | 0 | not built | not built | not built | flow |
 | calibration_range (own row) | 0 unlocked targets | 0 | 2 (missed) | 2 (missed) | model, model |
 | drift (own row) | at most 5% | 4.22 | 7.14 (missed) | 4.75 | schematic, drift |
@@ -190,5 +190,6 @@ The rows still missed are the jitter (the ring's bias noise), the ring's drift
 and tuning margin at ss, and the calibration range at the ends of the band
 bank at ss and ff. The hold bench and the model's standby case (row relock),
 the retimer layout (row ref_spur), the logic flow and the datasheet are still
-to come. The logic bench's three listed misses are printed by the bench and
-listed there too.
+to come. The logic bench's listed misses (the model's static error from its
+fitted pump offset, the calibration range at ss and ff, and three older
+misses on hand-made tables) are printed by the bench and listed there too.
