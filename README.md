@@ -100,7 +100,7 @@ simulated sensitivities and device noise.
 | relock after 1 ms of standby | at most 3 us | not built | not built | not built | model |
 | ref_spur | at most -32 dBc | ss only | not built | ss only | extracted layout, refspur |
 | bandwidth_low after trim | at least 1.6 MHz | 1.84 | 1.91 | 1.92 | model, model |
-| bandwidth_high after trim | at most 2.4 MHz | 2.00 | 2.03 | 2.19 | model, model |
+| bandwidth_high after trim | at most 2.4 MHz | 1.99 | 2.02 | 2.19 | model, model |
 | phase_margin after trim | at least 55 deg | 63.0 | 61.3 | 64.3 | model, model |
 | power at 1.2 GHz | at most 22 mW | 7.88 | tt only | tt only | schematic, loop |
 | model_match, step response | at most 20% | 24.5 (missed) | 22.8 (missed) | 27.4 (missed) | model and schematic, loop |
@@ -127,7 +127,7 @@ corner (38.6 to 41.4 dB at tt). The model's bandwidth, margin and calibration
 figures come from a sweep of N = 16 to 24 with a pair across a band edge, in
 which the logic itself searches the band and trims the pump. At ss the two
 highest targets (N = 23.9 and 24) and at ff the two lowest (16 and 17.5)
-end in CAL_FAIL, because at 0.9 V no band brackets them, so the bandwidth
+end in CAL_FAIL, because at Vr no band brackets them, so the bandwidth
 figures there cover the other eight targets.
 
 Other figures of the same runs:
