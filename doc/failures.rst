@@ -264,6 +264,18 @@ Bias
 Model, logic bench and CI
 -------------------------
 
+- At ff the transistor loop ended at 181 ps. The reference was placed against
+  the first retimed edge after reset, but the first divider cycle after reset
+  has its own length, and at ff the second edge came one ring period earlier
+  against the reference, so the loop started from -590 ps. The reference is
+  now placed against the second retimed edge and the pump unmuted just before
+  it; ff then locked at 32 ps (CI run, schematic).
+- A first try at the model-row fault left the op-amp's Miller capacitor out.
+  The model bench then measured a higher GBW (224 MHz) and the phase margin
+  rose to 63.4 degrees, because the model's op-amp has one pole and cannot see
+  a lost compensation. The fault became a doubled pump-reference mirror, which
+  moves the model's bandwidth to 3.78 MHz at tt.
+
 - The loop's tuning deck measured twelve ring periods in a 30 ns transient.
   With the new ring the slowest bands at ss run near 0.48 GHz, so the search
   at ss stopped with a measure out of its interval. The deck now runs 50 ns.
