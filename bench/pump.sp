@@ -18,8 +18,10 @@ vmute mute 0 pwl(0 0 1 0)
 vcode code 0 pwl(0 16 1 16)
 vcount count 0 pwl(0 0 1 0)
 
-* breakpoints every 20 ps around each set of pump pulses, so the charge is integrated finely
-* where it flows and with long steps elsewhere
+* breakpoints every 20 ps from just before each charge window opens until the pulses end, and
+* after each select, mute and reset edge, with long steps elsewhere. The current in vout rings
+* from step to step after an edge until a breakpoint resets the integration order, so a window
+* must never open on long steps.
 vgrid grid 0 pwl(0 0 1 0)
 rgrid grid 0 1meg
 
@@ -82,12 +84,20 @@ let cyc = 20n
 * schedule, the same in all three runs
 *   40 ns    reference edge alone: up held, measured from 140 to 320 ns
 *   390 ns   divider edge alone: dn held, measured from 490 to 670 ns
-*   740 ns   50 MHz: lead-in, 15 offsets, late, 17 select steps, mute, reset
+*   740 ns   50 MHz cycles 0 to 37
+*     0      widest pulse in lock, which must not set late
+*     1-15   offsets
+*     16     pulse wider than the slowest late threshold
+*     17-33  select steps
+*     34     mute rises, unmeasured
+*     35     muted
+*     36     mute falls and rst rises, unmeasured
+*     37     reset
 * the code 0 and code 31 runs stop after the static part
 let t_up = 40n
 let t_dn = 390n
 let t50 = 740n
-let ncyc = 36
+let ncyc = 38
 let t_static_end = 700n
 let tend = t50 + ncyc * cyc + 10n
 
@@ -111,20 +121,31 @@ let offset[14] = 500p
 * pha and phb offsets from the reference edge, cycle by cycle
 let da = vector(ncyc) * 0
 let db = vector(ncyc) * 0
+* Two ring periods at 0.8 GHz, one from the delayed edge and up to one from the residue.
+let da[0] = 2.5n
 let k = 0
 while k lt 15
   let da[k + 1] = offset[k]
   let k = k + 1
 end
-let da[16] = 3.5n
+
+* The late threshold reaches 7.4 ns at ss and -40 C with res and cap high, so the test
+* pulse is 9 ns, wider than the slowest threshold.
+let da[16] = 9n
 let k = 17
 while k lt 34
   let da[k] = 300p
   let db[k] = -300p
   let k = k + 1
 end
-let da[34] = 500p
-let da[35] = 500p
+
+* the count stays at 16 through mute and reset, so both paths lag
+let k = 34
+while k lt ncyc
+  let da[k] = 500p
+  let db[k] = 500p
+  let k = k + 1
+end
 
 * edge lists: time and new logic level
 let ref_t = vector(2 * ncyc + 2) * 0
@@ -154,7 +175,8 @@ while k lt ncyc
   let k = k + 1
 end
 
-* reset: released around each static edge and at 50 MHz up to the last cycle
+* reset: released around each static edge and at 50 MHz up to the last cycle; mute and rst
+* change 8 ns after a reference edge of an unmeasured cycle, after its pulses
 let rst_t = vector(6) * 0
 let rst_l = vector(6) * 0
 let rst_t[0] = t_up - 20n
@@ -164,16 +186,17 @@ let rst_t[2] = t_dn - 20n
 let rst_t[3] = t_dn + 290n
 let rst_l[3] = 1
 let rst_t[4] = t50 - 20n
-let rst_t[5] = t50 + 35 * cyc - 5n
+let rst_t[5] = t50 + 36 * cyc + 8n
 let rst_l[5] = 1
 
 let mute_t = vector(2) * 0
 let mute_l = vector(2) * 0
-let mute_t[0] = t50 + 34 * cyc - 5n
+let mute_t[0] = t50 + 34 * cyc + 8n
 let mute_l[0] = 1
-let mute_t[1] = t50 + 35 * cyc - 5n
+let mute_t[1] = t50 + 36 * cyc + 8n
 
-* the select count steps 12 ns after each reference edge of the select test, with the pump idle
+* the select count steps 12 ns after each reference edge of the select test, with the pump idle,
+* and returns to 0 after the window of the reset cycle
 let count_t = vector(18) * 0
 let count_l = vector(18) * 0
 let k = 0
@@ -182,7 +205,7 @@ while k lt 17
   let count_l[k] = k
   let k = k + 1
 end
-let count_t[17] = t50 + 34 * cyc - 8n
+let count_t[17] = t50 + ncyc * cyc - 1n
 
 * edge lists to piecewise-linear sources; the clock sources sit before an inverter
 let w = vector(4 * length(ref_t) + 4) * 0
@@ -269,20 +292,67 @@ let w[4 * k + 2] = tend
 let w[4 * k + 3] = 0
 alter @vcount[pwl] = w
 
+* clusters in time order: each cycle's window opens on fine steps, 20 ps points run from
+* 0.8 ns before its edge to 2.2 ns after, and each select, mute and reset edge later in the
+* cycle gets 2 ns of them
 let gstep = 20p
-let npw = 150
-let w = vector(2 * ncyc * npw + 2) * 0
-let g = 0
+let edges = vector(length(count_t) + length(mute_t) + 1)
+let n = 0
+while n lt length(count_t)
+  let edges[n] = count_t[n]
+  let n = n + 1
+end
+let edges[n] = mute_t[0]
+let edges[n + 1] = mute_t[1]
+let edges[n + 2] = rst_t[5]
+let cl_t = vector(2 * ncyc + length(edges)) * 0
+let cl_n = vector(2 * ncyc + length(edges)) * 0
+let ncl = 0
+let npt = 0
 let k = 0
-while k lt ncyc
+while k lt ncyc + 1
+  let t = t50 + k * cyc
+  if k lt ncyc
+    let cl_t[ncl] = t - 2.4n
+    let cl_n[ncl] = 30
+    let cl_t[ncl + 1] = t - 0.8n
+    let cl_n[ncl + 1] = 150
+    let ncl = ncl + 2
+    let npt = npt + 180
+  end
+  let lo = t + 2.2n
+  if k eq ncyc
+    let lo = t - 2.4n
+  end
+  let ie = 0
+  while ie lt length(edges)
+    if edges[ie] gt lo
+      if edges[ie] lt t + cyc - 2.4n
+        * mute falls and rst rises together, so skip the repeat
+        if edges[ie] - 0.2n gt cl_t[ncl - 1]
+          let cl_t[ncl] = edges[ie] - 0.2n
+          let cl_n[ncl] = 100
+          let ncl = ncl + 1
+          let npt = npt + 100
+        end
+      end
+    end
+    let ie = ie + 1
+  end
+  let k = k + 1
+end
+let w = vector(2 * npt + 2) * 0
+let g = 0
+let j = 0
+while j lt ncl
   let m = 0
-  while m lt npw
-    let w[2 * g] = t50 + k * cyc - 0.8n + m * gstep
-    let w[2 * g + 1] = 1m * (m % 2)
+  while m lt cl_n[j]
+    let w[2 * g] = cl_t[j] + m * gstep
+    let w[2 * g + 1] = 1m * (g % 2)
     let g = g + 1
     let m = m + 1
   end
-  let k = k + 1
+  let j = j + 1
 end
 let w[2 * g] = tend
 alter @vgrid[pwl] = w
@@ -398,14 +468,14 @@ echo "sel_step_fc = $&sel_step_fc"
 echo "sel_faults = $&sel_faults"
 
 * mute and reset
-let mute_leak_fc = abs(q[34])
+let mute_leak_fc = abs(q[35])
 echo "mute_leak_fc = $&mute_leak_fc"
-let rst_faults = (abs(q[35]) gt 1) + (up_peak[35] gt 0.1 * hi)
+let rst_faults = (abs(q[37]) gt 1) + (up_peak[37] gt 0.1 * hi)
 echo "rst_faults = $&rst_faults"
 
-* late: set by the 3.5 ns pulses, never by the offset sweep
+* late: set by the 9 ns pulse, never by the widest pulse in lock or the offset sweep
 let late_faults = late_peak[16] lt 0.9 * hi
-let k = 1
+let k = 0
 while k lt 16
   if late_peak[k] gt 0.1 * hi
     let late_faults = late_faults + 1

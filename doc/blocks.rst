@@ -60,7 +60,11 @@ Ports and contracts
   dead zone and lets the pump switches finish steering.
 - Each output and its complement cross within 20 ps and drive 16 pump units
   and their wire (100 fF).
-- ``late`` is high while a pulse of path A has lasted more than 2.5 ns.
+- ``late`` is high while a pulse of path A has lasted longer than its
+  threshold, about 5 ns at tt and at least 3.8 ns at every crossing. The
+  widest pulse in lock is two ring periods at 0.8 GHz plus the reset overlap,
+  at most 3.3 ns. One period comes from the delayed edge when ``swap`` is set
+  and up to one more from the residue.
 
 ``cp_unit``: ``upa upa_b dna dna_b upb upb_b dnb dnb_b sel sel_b mute out dump vbn vbp vdd vss``
 
@@ -125,11 +129,151 @@ ring least band overlap   10.6%     18.1%      8.6%      28.2%
 ========================= ========= ========== ========= ==========
 
 The first bias run at ff_hot_low counted one start-up fault (Vr of 57 mV with
-the bias off), which the ladder's pull-down now clears. The ring covers 0.8 to 1.2 GHz at every crossing, with thin margins where
-the MIM bank and the res_high_po reference move against each other (0.770 GHz
-at ss_rc_low, 1.314 GHz at ff_rc_high). The divider, retimer, pump, op-amp and output
-buffer sweeps have not been run at the crossings yet, which ``signoff/pending``
-lists.
+the bias off), which the ladder's pull-down now clears. The ring covers 0.8
+to 1.2 GHz at every crossing, with thin margins where the MIM bank and the
+res_high_po reference move against each other (0.770 GHz at ss_rc_low,
+1.314 GHz at ff_rc_high).
+
+The divider, retimer, pump, op-amp and output buffer sweeps ran at the same
+four crossings (``make crossing-divider CROSSING=ss_cold`` and so on, one run
+each, on the schematic). None of these benches has a row in signoff, so each
+figure is held here to the fault count that its bench keeps, to the contract
+in `Ports and contracts`_ or to the loop's budget at tt. The muted cycle is
+held to the 1 fC that the bench allows in its reset cycle. A dash means no
+limit is set.
+
+Divider, 1.6 GHz for counting and latency, 1.2 GHz at P = 8 for power (2.2 to
+2.8 CPU minutes a crossing):
+
+============================ ============ ========== ========== ========== ==========
+Figure                       Limit        ss_cold    ff_hot_low ss_rc_low  ff_rc_high
+============================ ============ ========== ========== ========== ==========
+modulus and pattern faults   0            0          0          0          0
+mean of the 7 7 7 8 pattern  23.25        23.249     23.250     23.250     23.250
+out high, clk periods        2 to 4       2.92       2.95       2.92       2.97
+latency                      0.3 to 0.6   570 ps     423 ps     569 ps     352 ps
+                             ns
+first edge after reset       fixed        2 periods  2 periods  2 periods  2 periods
+power, mW                    2            0.49       0.54       0.52       0.62
+============================ ============ ========== ========== ========== ==========
+
+Retimer, 1.2 GHz with the divider phase swept over one ring period in 40
+steps and swap toggled every reference period (3.6 to 3.8 CPU minutes):
+
+============================ ============ ========== ========== ========== ==========
+Figure                       Limit        ss_cold    ff_hot_low ss_rc_low  ff_rc_high
+============================ ============ ========== ========== ========== ==========
+edge faults                  0            0          0          0          0
+pha to phb spacing error     208 ps       2.0 ps     1.3 ps     1.8 ps     1.1 ps
+path mismatch                \-           0.003 ps   0.04 ps    0.03 ps    0.02 ps
+clock to output              \-           422 ps     301 ps     410 ps     254 ps
+latency, ring periods        2.8 to 4.1   3.14 to    2.92 to    3.10 to    2.83 to
+                                          4.11       3.89       4.07       3.81
+reset clears both outputs    yes          yes        yes        yes        yes
+power, mW                    4            0.49       0.53       0.51       0.61
+============================ ============ ========== ========== ========== ==========
+
+Detectors and pump, the sixteen units at code 16 unless noted, with the
+bias (12 to 25 CPU minutes):
+
+============================ ============ ========== ========== ========== ==========
+Figure                       Limit        ss_cold    ff_hot_low ss_rc_low  ff_rc_high
+============================ ============ ========== ========== ========== ==========
+unit current, code 0 and 31  3.5 and 21   3.09 and   3.65 and   3.84 and   3.26 and
+                             uA at tt     18.4 uA    21.7 uA    22.8 uA    19.5 uA
+up/dn mismatch, worst code   \-           1.11%      1.69%      1.49%      0.52%
+charge gain over +-500 ps    \-           121.9 uA   142.8 uA   149.1 uA   128.9 uA
+nonlinearity over +-500 ps   \-           2.92%      1.15%      2.12%      1.27%
+charge at zero offset        \-           -1.0 fC    -4.5 fC    -3.0 fC    -2.8 fC
+polarity faults              0            0          0          0          0
+select faults                0            1          1          0          1
+charge in the muted cycle    1 fC         27.8 fC    33.3 fC    68.8 fC    7.3 fC
+reset faults                 0            1          1          1          1
+late faults                  0            0          0          0          0
+late flag after              3.3 to 9 ns  3.73 ns    1.88 ns    2.23 ns    2.81 ns
+reset overlap                \-           672 ps     574 ps     757 ps     417 ps
+complement crossing skew     20 ps        21.3 ps    20.2 ps    29.9 ps    9.8 ps
+power, mW                    1.8          0.60       0.73       0.72       0.75
+============================ ============ ========== ========== ========== ==========
+
+Op-amp (0.4 to 0.6 CPU minutes):
+
+============================ ============ ========== ========== ========== ==========
+Figure                       Limit        ss_cold    ff_hot_low ss_rc_low  ff_rc_high
+============================ ============ ========== ========== ========== ==========
+GBW in the filter            100 MHz      184 MHz    106 MHz    106 MHz    313 MHz
+least gain, 0.4 to 1.4 V     60 dB        74.9 dB    63.6 dB    68.8 dB    75.9 dB
+output range at 60 dB        0.4 to 1.4 V 0.15 to    0.25 to    0.20 to    0.15 to
+                                          1.55 V     1.40 V     1.45 V     1.70 V
+phase margin in the filter   \-           104 deg    79 deg     77 deg     98 deg
+phase margin in lp           \-           60 deg     46 deg     45 deg     62 deg
+phase margin as follower     \-           53 deg     43 deg     42 deg     48 deg
+offset at Vr                 \-           -0.9 mV    -4.5 mV    -1.4 mV    -1.2 mV
+error at the 0.7 V tap       \-           -2.7 mV    -17.1 mV   -3.6 mV    -1.8 mV
+dump follower, lock and step \-           4.5 and    5.7 and    5.7 and    4.5 and
+                                          17.9 mV    22.5 mV    22.4 mV    17.9 mV
+power, mW (lp)               0.6          0.51       0.57       0.55       0.61
+                                          (0.12)     (0.13)     (0.13)     (0.14)
+============================ ============ ========== ========== ========== ==========
+
+Output buffer, 1.2 GHz into 0.5 pF (a few CPU seconds):
+
+============================ ============ ========== ========== ========== ==========
+Figure                       Limit        ss_cold    ff_hot_low ss_rc_low  ff_rc_high
+============================ ============ ========== ========== ========== ==========
+duty cycle                   \-           47.3%      49.4%      48.7%      48.6%
+rise and fall, 10 to 90%     \-           166 and    104 and    126 and    109 and
+                                          121 ps     111 ps     120 ps     84 ps
+delay                        \-           317 ps     244 ps     313 ps     201 ps
+disabled output              low          1.5 uV     160 uV     3.5 uV     2.0 uV
+power, mW                    3            2.83       2.46       2.44       3.48
+============================ ============ ========== ========== ========== ==========
+
+Every block still works at every crossing. No bench counts a divider,
+retimer or polarity fault, and the op-amp keeps 60 dB over the whole control
+range. These cases miss a limit:
+
+- The pump's mute and reset checks fail at all four crossings, and its
+  select check at all but ss_rc_low, as they do at tt. They come from the
+  sweep's own schedule and not from the pump, as explained with the pump
+  sweep below. The rerun at ff_hot_low with the new schedule counts none.
+- The late flag of the first run rose 1.88 ns into a pulse at ff_hot_low and
+  3.73 ns at ss_cold. Its ramp is an xhigh_po resistor into a MIM capacitor,
+  so it follows the resistor and capacitor corners and the temperature. In
+  lock at an integer N with swap set, path A carries the delayed edge, so its
+  pulse lasts one ring period plus the reset overlap, 1.25 ns + 0.57 ns =
+  1.82 ns at 0.8 GHz and ff_hot_low, and the residue can add one more ring
+  period. The flag would have risen in lock there. The resistor is now 16 um
+  long instead of 7 um, which puts the threshold at 5.1 ns at tt, 3.8 ns at
+  ff_hot_low and 7.4 ns at ss_cold (a late-only testbench outside the
+  project, on the schematic). The pump sweep now checks that a pulse of two
+  ring periods at 0.8 GHz leaves ``late`` low and that a 9 ns pulse sets it.
+  The ff_hot_low column above comes from the first run; its rerun with the
+  new ramp and schedule is given with the pump sweep below.
+- The detector outputs and their complements cross up to 29.9 ps apart at
+  ss_rc_low, and 21.3 ps and 20.2 ps at ss_cold and ff_hot_low, against the
+  20 ps of the contract. At ss_rc_low and ff_hot_low the worst edge is the
+  rise of ``dn``, which comes before the fall of ``dn_b``, and at ss_cold it
+  is the fall of ``up``. The complement path of the line driver begins with
+  a transmission gate, whose 0.42 um pfet passes the rising edge of ``q``, so
+  at 105 C that edge reaches ``dn_b`` later than the true path's first
+  inverter reaches ``dn``. A wider pfet in that gate is the likely mend. It
+  has not been simulated yet.
+- The output buffer draws 3.48 mW at ff_rc_high, above its 3 mW at tt,
+  because the supply is 1.89 V and the 0.5 pF MIM load of the bench is 11%
+  high. The load alone takes 2.4 mW there.
+- The retimer's latency reaches 4.11 ring periods at ss_cold, 0.01 period
+  beyond the 2.8 to 4.1 that the loop's phase margin counts. That costs far
+  less than 0.1 degree.
+
+Some figures pass but are close to their limits. The op-amp has 106 MHz of
+GBW at ff_hot_low and ss_rc_low, and at ff_hot_low its output range ends at
+exactly 1.40 V. Its follower error at the 0.7 V tap reaches -17.1 mV at
+ff_hot_low (-3.5 mV at the 1.1 V tap), so the trim's gain measurement would
+read the ring gain about 3.6% high there, beyond the 1.5% that the trim
+assumes. The pump's unit current follows VDD/R on purpose, so that Icp R1
+holds. It spans 3.09 to 3.84 uA at code 0 and 18.4 to 22.8 uA at code 31,
+with the low ends at the high resistor corners where R1 is high too.
 
 Recorded block sweeps
 ---------------------
@@ -150,17 +294,86 @@ charge gain over +-500 ps      137.9 uA   slope of charge against offset
 nonlinearity over +-500 ps     1.41%      of the full-scale charge
 charge at zero offset          -3.1 fC    about 22 ps of static phase error
 polarity faults                0
-select faults                  1          one of 16 select steps off by over 25%
-charge in the muted cycle      14.0 fC    open: the muted cycle should carry none
-reset faults                   1          open: charge or an up pulse in reset
+select faults                  1          last select step, from the schedule
+charge in the muted cycle      14.0 fC    edge charge of the mute release
+reset faults                   1          edge charge carried over, no up pulse
 late faults                    0          late rises 2.48 ns into a 3.5 ns pulse
 reset overlap                  561 ps
 complement crossing skew       17.2 ps
 power                          0.72 mW
 ============================== ========== ===========================================
 
-The select, mute and reset misses are not examined yet and stand in
-``signoff/pending``. A short direct run of the sixteen units with ``mute``
-high and a zero-offset pulse pair every 20 ns gave no measurable charge
-(below 0.01 fC a cycle), so the muted-cycle figure may come from the sweep's
-own timing rather than from the pump.
+The select, mute and reset misses come from the sweep's schedule, not from
+the pump. The bench integrates each cycle's charge from 2 ns before its
+reference edge to 2 ns before the next one, with 20 ps breakpoints only
+from 0.8 ns before each reference edge and steps of up to 1 ns elsewhere.
+The select count steps 8 ns before a reference edge, so each window of the
+select test holds one select change, whose small kick cancels in the steps.
+The window of the last step (cycle 33) also holds the return of all sixteen
+selects to path A and the rise of ``mute``. The fall of ``mute`` and the
+rise of ``rst``, 5 ns before cycle 35, land in the muted cycle's window. After
+each of these edges the current in the ideal source at ``out`` swings
+between about +58 and -58 uA on successive steps at tt until the breakpoints
+of the next cycle begin, so the share of the edge's charge that falls on
+either side of a window boundary is arbitrary.
+
+We reran the code 16 transient of this bench at tt and at ff_hot_low with the
+windows of cycles 33 to 35 split around those edges (a copy of the deck
+outside the project, on the schematic). At tt it reproduced the three misses
+exactly:
+
+========================================== ============ ============
+Part of the window, charge drawn from out  tt           ff_hot_low
+========================================== ============ ============
+cycle 33, return of the selects            0.25 fC      0.50 fC
+cycle 33, rise of ``mute``                 -9.66 fC     -24.3 fC
+cycle 34, first 1.5 ns (ringing)           -7.88 fC     2.92 fC
+cycle 34, the muted pulses                 0.000 fC     0.000 fC
+cycle 34, fall of ``mute`` and rise of     21.9 fC      30.4 fC
+``rst``
+cycle 35, first 1.5 ns (ringing)           14.7 fC      -73.0 fC
+cycle 35, the pulses in reset              0.000 fC     0.000 fC
+========================================== ============ ============
+
+The muted and reset pulses deliver no charge (under 0.001 fC), and with
+``rst`` held the current in ``out`` is the leakage that flows between pulses
+(0.21 nA at ff_hot_low). The muted-cycle figure is the charge of the two
+mute edges, and the reset-cycle figure is the ringing that follows the mute
+release into the next window. The select miss is the rise of ``mute``, which
+the window of cycle 33 keeps in part. The same holds at the four crossings,
+where the three figures change sign and size from run to run (see
+`Crossings`_).
+
+The sweep's schedule has since been changed. It now has 38 cycles at 50 MHz.
+The mute rises 8 ns after the reference edge of cycle 34, and the mute falls
+and ``rst`` rises at the same point of cycle 36. Neither cycle is measured,
+so the muted cycle is 35 and the reset cycle 37. The count stays at 16
+until the window of the reset cycle has closed, and both paths lag by 500 ps
+from cycle 34 on, so the muted and reset pulses reach the selected path. The
+20 ps breakpoints now also run for 0.6 ns before each window opens and for
+2 ns after each select, mute and reset edge, so no window opens while the
+current in ``out`` still rings. Cycle 0 carries a pulse of two ring periods
+at 0.8 GHz, which must leave ``late`` low, and cycle 16 a 9 ns pulse, which
+must set it. The slowest threshold is 7.4 ns at ss_cold, far above the
+3.5 ns test pulse of the first schedule.
+
+With the new schedule and the 16 um late resistor, the sweep at ff_hot_low
+(``make crossing-pump CROSSING=ff_hot_low``, on the schematic, 878 CPU
+seconds) counts no fault:
+
+============================== ========== ===========================================
+Figure                         Value      Note
+============================== ========== ===========================================
+select faults                  0          step -5.38 fC
+charge in the muted cycle      0.0016 fC
+reset faults                   0
+late faults                    0          late rises 3.78 ns into a 9 ns pulse
+charge gain over +-500 ps      142.9 uA   unchanged
+complement crossing skew       20.2 ps    unchanged
+============================== ========== ===========================================
+
+The runs of the new schedule at tt and ss_cold ran out of the sweep's 30
+minute allowance on a loaded machine (28.5 and 26 CPU minutes without
+finishing), so the tt table above still comes from the first schedule. The mute edges
+themselves move a few tens of fC through ``out``, which the loop sees once at
+each standby entry and exit (under 1 mV on C1).

@@ -294,3 +294,37 @@ Model, logic bench and CI
 - The model exited non-zero when one target of its bandwidth sweep did not
   lock, which voided every figure of the run at ss and ff. Unlocked targets
   are now a figure of their own (row calibration_range).
+- The ring's bias filter used a 740 kOhm ``res_xhigh_po``. The kit writes the
+  body of that resistor as a resistor whose value depends on its own voltage,
+  and ngspice gives such a resistor no noise, so the model bench counted none
+  for it. Counted with a plain resistor, that filter made the ring noisier
+  (-73.3 dBc/Hz at 1 MHz) than no filter. The filter is now 56 kOhm of
+  ``res_high_po`` on 7.2 pF, which is mostly capacitor.
+- At ss the transistor loop sat 110 to 150 ps from the reference for its last
+  25 cycles. The off band units of ring node ``b`` float on their switch nodes,
+  which the park leaves at the top of the node's swing, so after release they
+  were driven below ground and climbed back over microseconds, and the ring
+  kept speeding up by a few tenths of a percent through the run. The loop
+  bench now starts those nodes at their running level. The ring itself still
+  does this after every release from park (listed as ring_park_start).
+- The late flag's ramp was sized to 2.5 ns at tt from a resistor into a MIM
+  capacitor, so it follows the RC corners. At ff, 105 C and 1.71 V it fell to
+  1.88 ns, under the widest pulse in lock (about 3.1 ns, two ring periods at
+  0.8 GHz and the reset overlap), so lock could have been lost there. The
+  resistor is now 16 um long, which gives 3.8 to 7.4 ns over the crossings.
+- The pump sweep's mute, reset and select checks failed at tt and at every
+  crossing with no fault in the pump. The mute and reset edges and the
+  count's return to zero fell inside charge windows, and on long time steps
+  the ideal source at ``out`` rang, so a window's charge depended on where it
+  was cut. Those edges now fall in cycles that are not measured, with fine
+  breakpoints around them.
+- The sequencer stopped in CAL_FAIL when the target lay beyond the end band
+  at Vr, although the ring reaches it within 0.4 to 1.4 V (N = 24 at ss,
+  N = 16 and 17.5 at ff). It now screens such a target at the Vr tap on its
+  side and, beyond that tap, trims from the ring's gain where the loop will
+  lock, because the plain secant trim gave 1.46 MHz at ff and N = 16.
+- The 5 ns step of the loop bench placed its first reference edge before the
+  detector left reset, so the detector missed it and the pump delivered
+  14 ns pulses. The loop slewed Vctrl towards ground and slipped a cycle. The
+  bench needs a reference edge after the reset and before the first divider
+  edge for any lead above about 4.8 ns (listed as step_5ns).

@@ -95,7 +95,7 @@ xb ref phb rst_b upb upb_b dnb dnb_b qub qdb vdd vss pfd_core
 * late flag
 xany qua qda idle vdd vss pfd_nor2
 xmch rc idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small next to the resistor
-xrlate rc ramp vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 $ with cramp, 2.5 ns to mid-rail
+xrlate rc ramp vss sky130_fd_pr__res_xhigh_po w=0.35 l=16 $ with cramp, 5 ns to mid-rail at tt and 3.8 ns at the fastest crossing, above the widest pulse in lock
 xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
 xmdis ramp idle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clears the ramp at pulse end
 xsq ramp ramp_b vdd vss pfd_inv

@@ -75,11 +75,14 @@ xmvd vd pv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 
 * fixed part of the ring current, filtered
 * Noise of the reference and its mirror reaches all six starvers alike, so
-* xmpf takes pv through a low-pass near 300 kHz. vctrl enters through xm3 and
-* bypasses it. The filter settles to 0.1% about 4 us after the supply ramp,
+* xmpf takes pv through a low-pass near 370 kHz. vctrl enters through xm3 and
+* bypasses it. The filter settles to 0.1% about 5 us after the supply ramp,
 * which is close to the bias settle of the start-up sequence.
-xrf pv pvf vss sky130_fd_pr__res_xhigh_po w=0.35 l=100.0 $ 740 kOhm, no DC current
-xcf pvf vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF to vdd, beside about 0.5 pF of xmpf gate
+* Above the corner the resistor's own noise falls as 1/(R C^2), so the filter
+* is mostly capacitor. The resistor is high_po because the kit models the
+* xhigh_po body as a noiseless behavioural resistor, which hides this noise.
+xrf pv pvf vss sky130_fd_pr__res_high_po w=0.35 l=55 $ about 56 kOhm, no DC current
+xcf pvf vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF to vdd, beside about 0.5 pF of xmpf gate
 xmpf vbn pvf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=41.2 l=2 ad=11.948 as=11.948 pd=82.98 ps=82.98 $ 5.15x
 
 * start-up

@@ -300,7 +300,7 @@ Loop small_signal(const Model& model, double n, double vctrl) {
     loop.f0 = model.ring().frequency(band, vctrl);
     const double up = std::accumulate(params.unit_up.begin(), params.unit_up.end(), 0.0);
     const double dn = std::accumulate(params.unit_dn.begin(), params.unit_dn.end(), 0.0);
-    loop.icp = model.pump_current_scale() * 0.5 * (up + dn);
+    loop.icp = model.pump_current_scale() * params.pump_charge_gain * 0.5 * (up + dn);
     loop.n = n;
     loop.r1 = params.r1;
     loop.c1 = params.c1;

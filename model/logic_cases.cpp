@@ -2,6 +2,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdarg>
+#include <cstdint>
 #include <cstdio>
 #include <limits>
 #include <memory>
@@ -27,6 +28,7 @@ constexpr double error_bound = 50e-12;
 constexpr double fc_low = 1.6e6;
 constexpr double fc_high = 2.4e6;
 constexpr double design_drift = 0.05;
+constexpr double reach_tolerance = 0.03;
 constexpr double spur_gain_least = 15.0;
 
 // gain counts at which the trim saturates (above 21 uA or below 3.5 uA a unit)
@@ -184,8 +186,10 @@ bool check_lock(Checks& checks, Model& model, Ratio ratio, const LockResult& loc
     const registers::Status status = read_status(model);
     checks.expect(status.lock && status.state == registers::state_run && !status.lost,
                   name + ": STATUS after settling: " + describe(status));
-    checks.note(format("%s: lock %.1f us, band %d (nearest %d), trim %d, vctrl %.3f V, error peak %.1f ps",
-                       name.c_str(), lock.time * 1e6, lock.status.band, best, lock.status.trim, settled.vctrl,
+    const std::uint32_t measure = model.apb_read(registers::measure);
+    checks.note(format("%s: lock %.1f us, band %d (nearest %d), trim %d, dcount %d, vctrl %.3f V, error peak %.1f ps",
+                       name.c_str(), lock.time * 1e6, lock.status.band, best, lock.status.trim,
+                       static_cast<int>(static_cast<std::int16_t>(measure >> 16)), settled.vctrl,
                        settled.error_peak * 1e12));
     return true;
 }
@@ -294,6 +298,30 @@ void bands(Checks& checks) {
                        targets.size(), misses, off_nearest, vctrl_least, vctrl_most));
 }
 
+// Whether calibration can reach a target. Some band brackets it at Vr, or the
+// end band beyond which it lies reaches it on the secant from Vr to the tap on
+// that side, carried 2.25 tap steps (0.45 V) past Vr, as the logic judges it.
+// Within 3% of that reach either outcome is accepted, because the logic rounds
+// its counts there.
+enum class Reach { yes, no, either };
+
+Reach reach_of(const RingTable& ring, const Params& params, double target) {
+    const double fastest = ring.frequency(0, params.vr);
+    const double slowest = ring.frequency(31, params.vr);
+    if (target <= fastest && target >= slowest) {
+        return Reach::yes;
+    }
+    const int band = target > fastest ? 0 : 31;
+    const double middle = ring.frequency(band, params.vr);
+    const double tap = ring.frequency(band, band == 0 ? params.vr_high : params.vr_low);
+    const double reach = middle + 2.25 * (tap - middle);
+    const double shortfall = band == 0 ? 1.0 - reach / target : reach / target - 1.0;
+    if (std::fabs(shortfall) < reach_tolerance) {
+        return Reach::either;
+    }
+    return shortfall < 0.0 ? Reach::yes : Reach::no;
+}
+
 // pump trim at the ring gain extremes
 
 // The tuning table with every band's slope scaled about 0.9 V, so that the ring
@@ -329,10 +357,23 @@ void trim(Checks& checks) {
             const bool saturates = dcount <= saturated_low_count - 3 || dcount >= saturated_high_count + 3;
             const bool either = std::fabs(dcount - saturated_low_count) < 3 || std::fabs(dcount - saturated_high_count) < 3;
 
+            // a ring whose gain is scaled down may no longer reach the ends of the range
+            const Reach reach = reach_of(ring, params, target);
             Model model(params);
             const LockResult lock = start_and_lock(model, ratio, loop_options);
             checks.note(format("%s: expected dcount %.1f, %s", name.c_str(), dcount,
-                               saturates ? "CAL_FAIL expected" : "trim expected"));
+                               reach == Reach::no ? "out of reach, CAL_FAIL expected"
+                                                  : (saturates ? "CAL_FAIL expected" : "trim expected")));
+            if (reach != Reach::yes && lock.status.cal_fail) {
+                checks.expect(lock.status.state == registers::state_fail && lock.status.band == band,
+                              name + format(": CAL_FAIL out of reach without band %d (", band) +
+                                  describe(lock.status) + ")");
+                continue;
+            }
+            if (reach == Reach::no) {
+                checks.fail(name + ": out of reach but no CAL_FAIL (" + describe(lock.status) + ")");
+                continue;
+            }
             if (lock.status.cal_fail && (saturates || either)) {
                 const int end_code = dcount < 0.5 * (saturated_low_count + saturated_high_count) ? 31 : 0;
                 checks.expect(lock.status.state == registers::state_fail && lock.status.trim == end_code,
@@ -371,9 +412,12 @@ void no_band(Checks& checks) {
         int code;
         const char* what;
     };
+    // The logic keeps an end band for a target beyond it at Vr when the ring
+    // still reaches the target inside the control range, so the ring is scaled
+    // to miss by 10% at 1.4 V (band 0) or 0.4 V (band 31).
     const Run runs[2] = {
-        {24.0, 0.9 * 24.0 * params.fref / ring.frequency(0, params.vr), 0, "ring too slow"},
-        {16.0, 1.1 * 16.0 * params.fref / ring.frequency(31, params.vr), 31, "ring too fast"},
+        {24.0, 0.9 * 24.0 * params.fref / ring.frequency(0, vctrl_high), 0, "ring too slow"},
+        {16.0, 1.1 * 16.0 * params.fref / ring.frequency(31, vctrl_low), 31, "ring too fast"},
     };
     for (const Run& run : runs) {
         const Ratio ratio = ratio_of(run.n);
@@ -517,7 +561,7 @@ void standby(Checks& checks) {
 
 // supply and temperature drift
 
-enum class Outcome { hold, relock, fail, hold_or_relock };
+enum class Outcome { hold, relock, fail, hold_or_relock, relock_or_fail };
 
 const char* outcome_name(Outcome outcome) {
     switch (outcome) {
@@ -529,13 +573,10 @@ const char* outcome_name(Outcome outcome) {
         return "re-search and CAL_FAIL";
     case Outcome::hold_or_relock:
         return "lock holds, or re-search and relock";
+    case Outcome::relock_or_fail:
+        return "re-search, then relock or CAL_FAIL";
     }
     return "";
-}
-
-// does some band bring the ring to the target at 0.9 V, as the search tests it
-bool bracketed(const RingTable& ring, double target, double vctrl) {
-    return ring.frequency(0, vctrl) >= target && ring.frequency(31, vctrl) <= target;
 }
 
 void drift_run(Checks& checks, double drift, int direction) {
@@ -574,7 +615,8 @@ void drift_run(Checks& checks, double drift, int direction) {
     const double needed = vctrl_for(drifted, params, band, target);
     Outcome expected = Outcome::hold;
     if (needed < params.vctrl_min || needed > params.vctrl_max) {
-        expected = bracketed(drifted, target, params.vr) ? Outcome::relock : Outcome::fail;
+        const Reach reach = reach_of(drifted, params, target);
+        expected = reach == Reach::yes ? Outcome::relock : (reach == Reach::no ? Outcome::fail : Outcome::relock_or_fail);
     } else if (needed < vctrl_low || needed > vctrl_high) {
         expected = Outcome::hold_or_relock;
     }
@@ -625,6 +667,9 @@ void drift_run(Checks& checks, double drift, int direction) {
         break;
     case Outcome::hold_or_relock:
         good = held || relocked;
+        break;
+    case Outcome::relock_or_fail:
+        good = relocked || (failed && (final.band == 0 || final.band == 31));
         break;
     }
     checks.expect(good, format("%s: expected %s, ended with ", name.c_str(), outcome_name(expected)) +

@@ -13,7 +13,7 @@ namespace {
 
 constexpr double two_pi = 6.283185307179586;
 constexpr double infinity = std::numeric_limits<double>::infinity();
-constexpr double late_time = 2.5e-9;
+constexpr double late_time = 5e-9;
 constexpr int pulse_periods = 3;
 constexpr double quadrature_panel = 1e-9;
 
@@ -505,6 +505,8 @@ void Model::update_pump() {
                 current -= params_.unit_up[static_cast<std::size_t>(k)];
             }
         }
+        current *= params_.pump_charge_gain;
+
         // offset charge spread over each path's overlap, in proportion to its units
         const double offset = params_.pump_offset_charge / params_.detector_overlap / 16.0;
         if (up_[0] && dn_[0]) {

@@ -285,6 +285,7 @@ Params read_params(const std::string& path) {
         params.trim_measured = static_cast<int>(code);
     }
     params.pump_offset_charge = reader.scalar("pump_offset_charge");
+    params.pump_charge_gain = reader.positive("pump_charge_gain");
 
     // filter and op-amp
     params.r1 = reader.positive("r1");

@@ -35,6 +35,7 @@ struct Params {
     std::array<double, 32> unit_trim{};
     int trim_measured = 0;
     double pump_offset_charge = 0.0;
+    double pump_charge_gain = 0.0;  // charge per second of edge offset over the DC current
 
     double r1 = 0.0;
     double c1 = 0.0;

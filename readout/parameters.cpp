@@ -47,6 +47,7 @@ const std::vector<KeySpec> parameter_keys = {
     {"unit_trim", 32, false},
     {"trim_measured", 1, false},
     {"pump_offset_charge", 1, false},
+    {"pump_charge_gain", 1, false},
     {"r1", 1, false},
     {"c1", 1, false},
     {"c2", 1, false},
@@ -260,7 +261,7 @@ KeyFile read_parameters(const std::string& path) {
     require_positive(file, {"pump_noise", "opamp_noise", "bias_noise"});
 
     require_positive(file, {"vdd", "fref", "div_delay", "retimer_latency", "detector_overlap", "unit_up", "unit_dn",
-                            "unit_trim", "r1", "c1", "c2", "r3", "c3", "opamp_gbw", "opamp_slew"});
+                            "unit_trim", "pump_charge_gain", "r1", "c1", "c2", "r3", "c3", "opamp_gbw", "opamp_slew"});
     if (!(file.number("vctrl_min") < file.number("vctrl_max")) ||
         !(file.number("vr_low") < file.number("vr") && file.number("vr") < file.number("vr_high"))) {
         throw file_error(path, "vctrl_min < vctrl_max and vr_low < vr < vr_high must hold");

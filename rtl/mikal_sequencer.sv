@@ -16,6 +16,10 @@ module mikal_sequencer #(
     parameter int     LOCK_CYCLES   = 64,
     parameter int     LOCK_TIMEOUT  = 2000,
     parameter int     LOSS_CYCLES   = 2000,
+    // end-band reach past Vr, in sixteenths of the 0.2 V tap step
+    parameter int     REACH_STEPS   = 36,
+    // end-band screen margin, in search counts
+    parameter int     REACH_MARGIN  = 4,
     parameter longint TRIM_K        = 64'd1_072_330_292,
     parameter int     EDGE_BITS     = 14
 ) (
@@ -85,10 +89,13 @@ module mikal_sequencer #(
 
   localparam int ENTER_TIMEOUT = 15;
   localparam int SCALE_SHIFT   = $clog2(1048576 / SEARCH_WINDOW);
+  localparam int END_WINDOW    = TRIM_WINDOW / 2;
 
   // Edge count windows
   logic                 count_start;
+  logic                 count_tap;
   logic                 count_long;
+  logic                 end_trim;
   logic                 count_done;
   logic [1:0]           count_phase;
   logic [15:0]          count_timer;
@@ -112,14 +119,15 @@ module mikal_sequencer #(
           2'd0: begin
             if (count_start) begin
               count_phase <= 2'd1;
-              count_timer <= count_long ? 16'(TAP_SETTLE) : 16'(BAND_SETTLE);
+              count_timer <= count_tap ? 16'(TAP_SETTLE) : 16'(BAND_SETTLE);
             end
           end
           2'd1: begin
             if (count_timer == '0) begin
               count_phase <= 2'd2;
               count_base  <= edges;
-              count_timer <= count_long ? 16'(TRIM_WINDOW - 1) : 16'(SEARCH_WINDOW - 1);
+              count_timer <= !count_long ? 16'(SEARCH_WINDOW - 1)
+                           : end_trim ? 16'(END_WINDOW - 1) : 16'(TRIM_WINDOW - 1);
             end else begin
               count_timer <= count_timer - 16'd1;
             end
@@ -221,6 +229,43 @@ module mikal_sequencer #(
   assign n_changed = {nint, frac} != n_search;
   assign better    = error < best_error;
 
+  // End bands. A target beyond the end band at Vr is screened on the search's
+  // 128-cycle counts at Vr and at the tap on its side, carried in a line to
+  // 2.25 tap steps (0.45 V) past Vr, with a margin for their rounding. Beyond
+  // that tap the secant trim goes wrong, because the ring's gain out there can
+  // be 0.75 of the secant (ff, N = 16). We then count END_WINDOW cycles at N on
+  // both taps and at Vr, and walk out from Vr in sixteenths of a step along the
+  // secant to the near tap until the count reaches END_WINDOW, where the loop
+  // will lock. The gain there comes from the parabola through the three counts.
+  // A walk past 2.25 steps is out of reach.
+  localparam int WALK_BITS = EDGE_BITS + 10;
+
+  logic signed [WALK_BITS-1:0] screen_reach;
+  logic signed [WALK_BITS-1:0] screen_target;
+  logic                        screen_short;
+  logic [EDGE_BITS-1:0]        tap_middle;
+  logic signed [WALK_BITS-1:0] lower_step;
+  logic signed [WALK_BITS-1:0] upper_step;
+  logic signed [WALK_BITS-1:0] walk_near;
+  logic signed [WALK_BITS-1:0] walk_curve;
+  logic signed [WALK_BITS-1:0] walk_remaining;
+  logic signed [WALK_BITS-1:0] walk_slope;
+  logic [5:0]                  walk_count;
+  logic                        walking;
+
+  // in sixteenths of a count
+  assign screen_reach  = WALK_BITS'(REACH_STEPS) * $signed(WALK_BITS'(count_value))
+                       - WALK_BITS'(REACH_STEPS - 16) * $signed(WALK_BITS'(best_count));
+  assign screen_target = $signed(WALK_BITS'(target >> (SCALE_SHIFT - 4)));
+  assign screen_short  = best_slow ? screen_reach + WALK_BITS'(16 * REACH_MARGIN) < screen_target
+                                   : screen_reach > screen_target + WALK_BITS'(16 * REACH_MARGIN);
+
+  // Counts hold through the walk, so its steps need no registers
+  assign lower_step = $signed(WALK_BITS'(tap_middle)) - $signed(WALK_BITS'(tap_low));
+  assign upper_step = $signed(WALK_BITS'(count_value)) - $signed(WALK_BITS'(tap_middle));
+  assign walk_near  = (best_slow ? upper_step : lower_step) <<< 4;
+  assign walk_curve = (best_slow ? upper_step - lower_step : lower_step - upper_step) <<< 4;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= OFF;
@@ -254,7 +299,14 @@ module mikal_sequencer #(
       search_count  <= '0;
       dcount        <= '0;
       count_start   <= 1'b0;
+      count_tap     <= 1'b0;
       count_long    <= 1'b0;
+      end_trim      <= 1'b0;
+      walking       <= 1'b0;
+      walk_count    <= '0;
+      walk_remaining <= '0;
+      walk_slope    <= '0;
+      tap_middle    <= '0;
       mask          <= '0;
       result        <= '0;
       candidate     <= '0;
@@ -325,6 +377,7 @@ module mikal_sequencer #(
             n_search  <= {nint, frac};
             cal_fail  <= 1'b0;
             retried   <= 1'b0;
+            end_trim  <= 1'b0;
             mask      <= 5'b10000;
             result    <= '0;
             if (band_force) begin
@@ -377,6 +430,7 @@ module mikal_sequencer #(
               3'd1: begin
                 div_rst      <= 1'b0;
                 wake_pending <= 1'b0;
+                count_tap    <= 1'b0;
                 count_long   <= 1'b0;
                 count_start  <= 1'b1;
                 step         <= 3'd2;
@@ -420,15 +474,34 @@ module mikal_sequencer #(
                   end
                 end
               end
-              default: begin
+              3'd4: begin
                 band         <= best;
                 search_count <= 14'(best_count);
                 slower       <= best_fast;
                 if ((best == 5'd0 && best_slow) || (best == 5'd31 && best_fast)) begin
-                  state <= FAIL;
+                  vrsel0      <= best_fast;
+                  vrsel1      <= best_slow;
+                  count_tap   <= 1'b1;
+                  count_start <= 1'b1;
+                  step        <= 3'd5;
                 end else begin
                   state <= TRIM;
                   step  <= '0;
+                end
+              end
+
+              // Target beyond the end band at Vr, screened at the tap on its side
+              default: begin
+                if (count_done) begin
+                  vrsel0 <= 1'b0;
+                  vrsel1 <= 1'b0;
+                  if (screen_short) begin
+                    state <= FAIL;
+                  end else begin
+                    end_trim <= best_slow ? too_slow : too_fast;
+                    state    <= TRIM;
+                    step     <= '0;
+                  end
                 end
               end
             endcase
@@ -439,11 +512,13 @@ module mikal_sequencer #(
             case (step)
               3'd1: begin
                 loop_run <= 1'b1;
+                walking  <= 1'b0;
                 step     <= 3'd2;
               end
               3'd2: begin
                 div_rst     <= 1'b0;
                 vrsel0      <= 1'b1;
+                count_tap   <= 1'b1;
                 count_long  <= 1'b1;
                 count_start <= 1'b1;
                 step        <= 3'd3;
@@ -452,18 +527,52 @@ module mikal_sequencer #(
                 if (count_done) begin
                   tap_low     <= count_value;
                   vrsel0      <= 1'b0;
-                  vrsel1      <= 1'b1;
+                  vrsel1      <= !end_trim;
                   count_start <= 1'b1;
-                  step        <= 3'd4;
+                  step        <= end_trim ? 3'd5 : 3'd4;
                 end
               end
               3'd4: begin
                 if (count_done) begin
                   dcount <= {1'b0, count_value} - {1'b0, tap_low};
                   vrsel1 <= 1'b0;
-                  step   <= 3'd5;
+                  step   <= 3'd7;
                 end
               end
+
+              // End band: Vr, then the high tap, then the walk
+              3'd5: begin
+                if (count_done) begin
+                  tap_middle  <= count_value;
+                  vrsel1      <= 1'b1;
+                  count_start <= 1'b1;
+                  step        <= 3'd6;
+                end
+              end
+              3'd6: begin
+                if (!walking) begin
+                  if (count_done) begin
+                    vrsel1         <= 1'b0;
+                    walking        <= 1'b1;
+                    walk_count     <= '0;
+                    walk_slope     <= (lower_step + upper_step) <<< 7;
+                    walk_remaining <= best_slow ? (WALK_BITS'(END_WINDOW) - $signed(WALK_BITS'(tap_middle))) <<< 8
+                                                : ($signed(WALK_BITS'(tap_middle)) - WALK_BITS'(END_WINDOW)) <<< 8;
+                  end
+                end else if (walk_remaining <= 0) begin
+                  dcount  <= 15'(walk_slope >>> 6);
+                  walking <= 1'b0;
+                  step    <= 3'd7;
+                end else if (walk_count == 6'(REACH_STEPS) || walk_near <= 0 || walk_slope <= 0) begin
+                  walking <= 1'b0;
+                  state   <= FAIL;
+                end else begin
+                  walk_remaining <= walk_remaining - walk_near;
+                  walk_slope     <= walk_slope + walk_curve;
+                  walk_count     <= walk_count + 6'd1;
+                end
+              end
+
               default: begin
                 trim <= trim_code;
                 if (trim_saturated) begin
@@ -502,10 +611,11 @@ module mikal_sequencer #(
                   loss_timer <= '0;
                 end else if (timer == '0) begin
                   if (!retried && !band_force && (slower ? band != 5'd31 : band != 5'd0)) begin
-                    band    <= slower ? band + 5'd1 : band - 5'd1;
-                    retried <= 1'b1;
-                    state   <= TRIM;
-                    step    <= '0;
+                    band     <= slower ? band + 5'd1 : band - 5'd1;
+                    retried  <= 1'b1;
+                    end_trim <= 1'b0;
+                    state    <= TRIM;
+                    step     <= '0;
                   end else begin
                     state <= FAIL;
                   end

@@ -17,7 +17,7 @@ adnb high phb_d NULL clear_b dnb_d dnb_n pfd_beh_ff
 aboth_b [upb_d dnb_d] both_b pfd_beh_reset
 aclear_b [both_b rst_d] clear_b pfd_beh_or
 
-* late: a pulse of path A longer than 2.5 ns
+* late: a pulse of path A longer than 5 ns
 aany_a [upa_d dna_d] any_a pfd_beh_or
 await any_a any_a_old pfd_beh_late
 alate [any_a any_a_old] late_d pfd_beh_and
@@ -43,7 +43,7 @@ rmarkdnb dnb_mark vss 1e6
 + rise_delay=1e-12 fall_delay=1e-12)
 .model pfd_beh_or d_or(rise_delay=10e-12 fall_delay=10e-12)
 .model pfd_beh_and d_and(rise_delay=10e-12 fall_delay=10e-12)
-.model pfd_beh_late d_buffer(rise_delay=2.5e-9 fall_delay=2.5e-9)
+.model pfd_beh_late d_buffer(rise_delay=5e-9 fall_delay=5e-9)
 .model pfd_beh_edge d_buffer(rise_delay={tedge} fall_delay={tedge})
 .model pfd_beh_out dac_bridge(out_low=0 out_high=1.8 t_rise={tedge} t_fall={tedge})
 .ends pfd_beh

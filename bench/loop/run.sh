@@ -3,6 +3,14 @@
 # and the model on the same step
 set -euo pipefail
 
+# the reference leads the first divider edge by --lead seconds, 300 ps in CI
+lead=300e-12
+if [[ ${1:-} == --lead ]]; then
+  lead=${2:-}
+  shift 2 || true
+fi
+[[ $# == 0 && $lead =~ ^[0-9.]+([eE][+-]?[0-9]+)?$ ]] || { echo "usage: run.sh [--lead SECONDS]" >&2; exit 1; }
+
 . "$(dirname "$0")/../lib/common.sh"
 cd "$run"
 model=$root/build/model/mikal_model
@@ -11,10 +19,70 @@ model=$root/build/model/mikal_model
 target=1.2e9       # output frequency
 nint=24
 fc=2e6             # unity-gain bandwidth
-lead=300e-12       # the reference leads the first divider edge by this much
 hold_after=0.9e-6  # run after the first reference edge
 last=20            # settled reference cycles judged
 half=$(calc "$vdd / 2")
+
+# 0. band bank switch nodes. An off MIM unit floats on its switch node. Node
+# b is high in the parked ring, so when b first falls the switch nodes of its
+# bank go about 0.45 V below ground and climb back over microseconds, and the
+# ring speeds up by up to half a percent meanwhile. The banks on a and c start
+# at the bottom of their swing and settle at once. The ring decks below
+# therefore start bank b's off switch nodes at the top of a settled bank's
+# swing, read here on band 0.
+{
+  cat <<EOF
+* band switch nodes of a running ring
+$(models)
+vdd vdd 0 {vdd}
+vctrl vctrl 0 0.9
+vpark parksrc 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+rpark parksrc park 2k
+xvco vctrl 0 0 0 0 0 park ring vdd 0 vco
+xdiv ring 0 0 0 vdd vdd div vdd 0 divider
+xret ring div 0 vdd pha phb vdd 0 retimer
+xout ring vdd clkout vdd 0 outbuf
+cw_ring ring 0 12f
+cload clkout 0 0.5p
+.control
+save v(xvco.a) v(xvco.b) v(xvco.c) $(for bit in 0 1 2 3 4; do printf 'v(xvco.xba.m%d) v(xvco.xbc.m%d) ' "$bit" "$bit"; done)
+tran 20p 30n
+$(for node in a b c; do echo "meas tran park_$node find v(xvco.$node) at=0"; done)
+$(for bit in 0 1 2 3 4; do
+  echo "meas tran top_a$bit max v(xvco.xba.m$bit) from=15n to=30n"
+  echo "meas tran top_c$bit max v(xvco.xbc.m$bit) from=15n to=30n"
+  echo "let top$bit = min(top_a$bit, top_c$bit)"
+  echo "echo \"switch_top_$bit = \$&top$bit\""
+done)
+$(for node in a b c; do echo "echo \"park_$node = \$&park_$node\""; done)
+.endc
+.end
+EOF
+} > banks.sp
+spice banks.sp
+tops=()
+for bit in 0 1 2 3 4; do
+  tops+=("$(figure "switch_top_$bit" banks.log)")
+done
+awk -v list="${tops[*]}" -v top="$vdd" 'BEGIN { n = split(list, v, " "); if (n != 5) exit 1
+  for (i = 1; i <= n; i++) if (!(v[i] > 0.3 && v[i] < top)) exit 1 }' \
+  || { echo "switch node tops ${tops[*]} are not between 0.3 V and the supply" >&2; exit 1; }
+high_banks=()
+for node in a b c; do
+  if awk -v v="$(figure "park_$node" banks.log)" -v h="$half" 'BEGIN { exit !(v > h) }'; then
+    high_banks+=("$node")
+  fi
+done
+[ "${high_banks[*]}" = b ] || { echo "expected ring node b alone high while parked, found '${high_banks[*]}'" >&2; exit 1; }
+
+# preset of the off switch nodes of bank b in instance $1 for band code $2
+switch_nodes() {
+  local bit line=""
+  for bit in 0 1 2 3 4; do
+    (( ($2 >> bit) & 1 )) || line="$line v($1.xbb.m$bit)=${tops[bit]}"
+  done
+  [ -z "$line" ] || echo ".ic$line"
+}
 
 # 1. band and Vctrl for 1.2 GHz, on a ring with the loads it has in the loop:
 # a successive approximation over the band code at 0.9 V, the nearer of the
@@ -60,6 +128,7 @@ xret ring div 0 vdd pha phb vdd 0 retimer
 xout ring vdd clkout vdd 0 outbuf
 cw_ring ring 0 12f
 cload clkout 0 0.5p
+$(switch_nodes xvco 0)
 .control
 save v(ring)
 let code = 0
@@ -216,6 +285,8 @@ $(logic_block "$nint" 0 1)
 
 * preset Vctrl on the integrator's output, C1's plate and the post filter, and the summing node at mid-supply
 .ic v(xana.xflt.out)=$vpreset v(xana.xflt.nz)=$vpreset v(vctrl)=$vpreset v(xana.xflt.sum)={vdd/2}
+* off band units' switch nodes at their running level
+$(switch_nodes xana.xvco "$band")
 .control
 set wr_singlescale
 set wr_vecnames

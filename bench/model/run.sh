@@ -118,9 +118,21 @@ tune_deck $bands_high > tune_high.sp
 # zero-offset pulse pair from the detectors, which gives their reset overlap
 # and the net charge of the pair. The sixteen units are split over two decks,
 # because ngspice expands one deck of sixteen units and the detectors in more
-# time than two of eight.
+# time than two of eight. The first deck goes on with a pair whose reference
+# leads by the gain offset and one whose reference lags by it, and the charge
+# between them gives the pump's charge gain.
+gain_offset=200e-12
 pump_deck() {
-  local first=$1 last=$(($1 + 7)) unit
+  local first=$1 last=$(($1 + 7)) gain=${2:-0} unit stop=15n
+  local ref="0 {vdd} 6n {vdd} 6.04n 0 16n 0 16.04n {vdd}"
+  local pha="0 {vdd} 6n {vdd} 6.04n 0 8n 0 8.04n {vdd}"
+  local phb="0 {vdd} 6.86n {vdd} 6.9n 0 8.86n 0 8.9n {vdd}"
+  if ((gain)); then
+    ref="$ref $(pulse 20e-9 4e-9) $(pulse "30e-9 + $gain_offset" 4e-9)"
+    pha="$pha $(pulse "20e-9 + $gain_offset" 2e-9) $(pulse 30e-9 2e-9)"
+    phb="$phb $(pulse "20.86e-9 + $gain_offset" 2e-9) $(pulse 30.86e-9 2e-9)"
+    stop=39n
+  fi
   cat <<EOF
 * pump units $first to $last, detector overlap and zero-offset charge
 $(models)
@@ -134,9 +146,9 @@ vupbb upbb 0 0
 vdnb dnb 0 0
 vdnbb dnbb 0 {vdd}
 vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-vref refsrc 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 16n 0 16.04n {vdd})
-vpha phasrc 0 pwl(0 {vdd} 6n {vdd} 6.04n 0 8n 0 8.04n {vdd})
-vphb phbsrc 0 pwl(0 {vdd} 6.86n {vdd} 6.9n 0 8.86n 0 8.9n {vdd})
+vref refsrc 0 pwl($ref)
+vpha phasrc 0 pwl($pha)
+vphb phbsrc 0 pwl($phb)
 .subckt bench_inv a y vdd vss
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -169,6 +181,8 @@ let unit_up = vector(8)
 let unit_dn = vector(8)
 let vr = 0
 let charge = 0
+let lead = 0
+let lag = 0
 op
 $(for ((unit = first; unit <= last; unit++)); do echo "let const.unit_up[$((unit - first))] = -i(vout$unit)"; done)
 let const.vr = v(vr)
@@ -183,7 +197,7 @@ alter vdnbb dc = $vdd
 alter vsel dc = 0
 alter vselb dc = $vdd
 save v(upa) v(dna) $(for ((unit = first; unit <= last; unit++)); do printf 'i(vout%d) ' "$unit"; done)
-tran 20p 15n 0 100p
+tran 20p $stop 0 100p
 meas tran up_on when v(upa)=$half rise=1 td=5n
 meas tran dn_on when v(dna)=$half rise=1 td=5n
 meas tran up_off when v(upa)=$half fall=1 td=5n
@@ -191,16 +205,36 @@ meas tran dn_off when v(dna)=$half fall=1 td=5n
 let overlap = min(up_off, dn_off) - max(up_on, dn_on)
 echo "param detector_overlap \$&overlap"
 $(for ((unit = first; unit <= last; unit++)); do echo "meas tran q$unit integ i(vout$unit) from=5n to=15n"; echo "let const.charge = const.charge - q$unit"; done)
+EOF
+  if ((gain)); then
+    for ((unit = first; unit <= last; unit++)); do
+      echo "meas tran lead$unit integ i(vout$unit) from=19n to=29n"
+      echo "meas tran lag$unit integ i(vout$unit) from=29n to=39n"
+      echo "let const.lead = const.lead - lead$unit"
+      echo "let const.lag = const.lag - lag$unit"
+    done
+  fi
+  cat <<EOF
 setplot const
 echo "param unit_up \$&unit_up"
 echo "param unit_dn \$&unit_dn"
 echo "param vr \$&vr"
 echo "param pump_offset_charge \$&charge"
+echo "param charge_lead \$&lead"
+echo "param charge_lag \$&lag"
 .endc
 .end
 EOF
 }
-pump_deck 0 > pump_a.sp
+
+# inverted source of one pulse from $1 (an expression in seconds), $2 long
+pulse() {
+  local start
+  start=$(calc "$1")
+  echo "$start {vdd} $(calc "$start + 40e-12") 0 $(calc "$start + $2") 0 $(calc "$start + $2 + 40e-12") {vdd}"
+}
+
+pump_deck 0 1 > pump_a.sp
 pump_deck 8 > pump_b.sp
 
 trim_deck() {
@@ -696,6 +730,13 @@ unit_trim=$(values unit_trim 32 trim.log positive)
 charge_a=$(values pump_offset_charge 1 pump_a.log)
 charge_b=$(values pump_offset_charge 1 pump_b.log)
 offset_charge=$(calc "$charge_a + $charge_b")
+charge_lead=$(values charge_lead 1 pump_a.log)
+charge_lag=$(values charge_lag 1 pump_a.log)
+charge_gain=$(awk -v lead="$charge_lead" -v lag="$charge_lag" -v offset="$gain_offset" -v up="$unit_up" -v dn="$unit_dn" '
+  BEGIN { n = split(up, u, " "); split(dn, d, " "); for (i = 1; i <= n; i++) current += (u[i] + d[i]) / 2
+          printf "%.5g", (lead - lag) / (2 * offset * current) }')
+awk -v g="$charge_gain" 'BEGIN { exit !(g > 0.3 && g < 1.5) }' \
+  || { echo "pump charge gain $charge_gain from pump_a.log is outside 0.3 to 1.5" >&2; exit 1; }
 filter_values=()
 for name in r1 c1 c2 r3 c3 opamp_gbw opamp_slew vctrl_min vctrl_max; do
   value=$(values "$name" 1 filter.log positive)
@@ -725,6 +766,7 @@ read -r -a pn <<< "$ring_pn"
   echo "unit_trim $unit_trim"
   echo "trim_measured 16"
   echo "pump_offset_charge $offset_charge"
+  echo "pump_charge_gain $charge_gain"
   printf '%s\n' "${filter_values[@]}"
   echo "vr $vr"
   echo "vr_low $vr_low"

@@ -43,3 +43,9 @@ bandwidth to 34 MHz. Even without flicker noise, the thermal noise of the
 diodes and mirrors alone comes to about -84.5 dBc/Hz, so reaching the budget
 needs a lower starver-to-diode ratio (more bias current) or a new vbp
 generation, followed by a band retune.
+
+Note added with attempt 2: the kit models the body of ``res_xhigh_po`` as a
+behavioural resistor, which ngspice gives no noise, so this filter's own
+noise was not counted above. Counted with a plain 740 kOhm resistor, the ring
+with this filter reads -73.3 dBc/Hz at 1 MHz (about 36 ps), worse than
+without it. The figures above are right for the model as it then was.

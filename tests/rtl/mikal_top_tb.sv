@@ -207,6 +207,17 @@ module mikal_top_tb;
     if (dut.state != 4'(wanted)) fail($sformatf("%s: state %0d, not %0d", what, dut.state, wanted));
   endtask
 
+  // STATUS trails the sequencer by about ten cycles of each clock
+  task automatic wait_status_fail(output logic [31:0] status);
+    int count;
+    count = 0;
+    do begin
+      repeat (4) @(posedge ref_clk);
+      read(STATUS, status);
+      count++;
+    end while (!status[6] && count < 10);
+  endtask
+
   // STATUS against the expected state, lock, sticky loss and count
   task automatic check_status(input int state, input logic locked, input logic lost, input int losses,
                               input string what);
@@ -223,7 +234,7 @@ module mikal_top_tb;
   endtask
 
   // Chosen band against the nearest at 0.9 V, trim against the gain count
-  task automatic check_calibration(input string what);
+  task automatic check_calibration(input string what, input real spread = 2.0);
     logic [31:0] measure;
     real target, best, chosen, wanted, nearest;
     int  dcount, code;
@@ -240,7 +251,7 @@ module mikal_top_tb;
     read(MEASURE, measure);
     dcount = $signed(measure[31:16]);
     model = 2048.0 * (ring_frequency(band, 1.1) - ring_frequency(band, 0.7)) / (target_n * 50e6);
-    if ($abs(dcount - model) > 2.0)
+    if ($abs(dcount - model) > spread)
       fail($sformatf("%s: dcount %0d, model %0.1f", what, dcount, model));
     wanted = 1.07233e-3 / dcount;
     code = 0;
@@ -375,13 +386,45 @@ module mikal_top_tb;
     $display("retry                      band %2d after %2d", band, searched);
     broken = -1;
 
+    // Targets beyond the end bands at 0.9 V but within the ring's reach, band 0
+    // inside the 1.1 V tap and band 31 beyond the 0.7 V tap
+    scale = 0.97 * 1.2 / 1.3;
+    write(DIV, {11'd0, 5'd24, 16'd0});
+    wait_state(2, 20, "DIV change");
+    wait_state(RUN_STATE, 8000, "band 0 beyond 0.9 V");
+    if (band != 5'd0) fail($sformatf("band %0d beyond band 0 at 0.9 V", band));
+    check_calibration("beyond band 0");
+    check_status(RUN_STATE, 1'b1, 1'b1, 2, "beyond band 0");
+    scale = 1.06 * 0.8 * 1.5115 / 1.3;
+    write(DIV, {11'd0, 5'd16, 16'd0});
+    wait_state(2, 20, "DIV change");
+    wait_state(RUN_STATE, 8000, "band 31 beyond 0.9 V");
+    if (band != 5'd31) fail($sformatf("band %0d beyond band 31 at 0.9 V", band));
+    // Three 1024-cycle counts and their curvature carried 1.75 steps out, so
+    // the gain count is good to about 6% (9 of 148) here
+    check_calibration("beyond band 31", 9.0);
+    check_status(RUN_STATE, 1'b1, 1'b1, 2, "beyond band 31");
+
+    // Band 0 needs 1.41 V. The screen lets it through on its coarse counts and
+    // the walk refuses it.
+    scale = 0.92 * 1.2 / 1.3;
+    write(DIV, {11'd0, 5'd24, 16'd0});
+    wait_state(3, 8000, "trim on band 0 out of reach");
+    wait_state(FAIL_STATE, 8000, "band 0 out of reach");
+    wait_status_fail(value);
+    if (!value[6] || band != 5'd0 || value[12:8] != 5'd0 || !park || !mute)
+      fail($sformatf("band 0 out of reach: CAL_FAIL status %h", value));
+    $display("%-26s band %2d", "out of reach at the trim", band);
+
     // A ring that cannot reach the target
     scale = 0.6;
     write(DIV, {11'd0, 5'd23, 16'd16384});
+    wait_state(2, 20, "DIV change");
     wait_state(FAIL_STATE, 2000, "shifted ring");
-    repeat (4) @(posedge ref_clk);
-    read(STATUS, value);
-    if (!value[6] || band != 5'd0 || !park || !mute) fail($sformatf("CAL_FAIL status %h", value));
+    if (dut.sequencer.end_trim) fail("shifted ring: passed the end-band screen");
+    wait_status_fail(value);
+    if (!value[6] || band != 5'd0 || value[12:8] != 5'd0 || !park || !mute)
+      fail($sformatf("CAL_FAIL status %h", value));
     scale = 1.0;
 
     // A ring without gain saturates the trim
@@ -389,8 +432,7 @@ module mikal_top_tb;
     write(DIV, {11'd0, 5'd23, 16'd0});
     wait_state(2, 20, "DIV change");
     wait_state(FAIL_STATE, 8000, "no gain");
-    repeat (4) @(posedge ref_clk);
-    read(STATUS, value);
+    wait_status_fail(value);
     if (!value[6] || trim != 5'd31) fail($sformatf("trim saturation status %h", value));
     gain = 0.17;
 
