@@ -97,15 +97,21 @@ No.  Failing case                                     Severity      Fix         
      configuration of kind models                     faults pass
 ==== ================================================ ============= ============================================== ==============================================
 
-Model runs
-----------
+Model and block runs
+--------------------
 
 ==== ================================================ ============= ============================================== ==============================================
 No.  Failing case                                     Severity      Fix                                            Covered by
 ==== ================================================ ============= ============================================== ==============================================
-23   ff, N = 16: at 0.9 V the slowest band runs above misses a      none yet; the band bank must span about 2.5 to row ``calibration_range`` (model bench)
-     0.8 GHz, and at ss the fastest band runs below   range end     1 at 0.9 V, or the search must try the end
-     1.2 GHz, so the search brackets no band                        band's tuning before it gives up
-24   tt, N = 23.25: bias noise common to the six      misses row 2  filter on the fixed-current mirror (28.65 ps);  row ``jitter`` (model bench)
-     starvers puts the ring at -75.7 dBc/Hz at 1 MHz                the vbn diode's noise needs more bias current
+23   ff, N = 16: at 0.9 V the slowest band runs above misses a      end-band screen at the Vr tap on the target's  row ``calibration_range`` (model bench) and
+     0.8 GHz, and at ss the fastest band runs below   range end     side, and beyond that tap a trim from the      the logic bench's start-up and no-band cases
+     1.2 GHz, so the search brackets no band                        ring's gain where the loop will lock
+24   tt, N = 23.25: bias noise common to the six      misses row 2  a 56 kOhm high_po and 7.2 pF filter on the     row ``jitter`` (model bench)
+     starvers puts the ring at -75.7 dBc/Hz at 1 MHz                fixed-current mirror (29.35 ps, its resistor
+                                                                    noise counted); three attempts recorded
+25   tt, ss, ff: after park the off band units of     slow settle   the loop bench presets their switch nodes;     row ``lock`` (loop bench); the standby exit
+     ring node b start below ground and settle over                 the ring itself is not mended yet              waits for the standby runs
+     microseconds, so the ring speeds up by 0.55%
+26   ff, 105 C, 1.71 V: the late flag fires at        loses lock    late ramp resistor 7 to 16 um (3.8 to 7.4 ns   the pump sweep's late check at the crossings
+     1.88 ns, under the widest pulse in lock (3.1 ns)               over the crossings)
 ==== ================================================ ============= ============================================== ==============================================
