@@ -95,22 +95,22 @@ simulated sensitivities and device noise.
 | range_low, lowest frequency | at most 0.8 GHz | 0.616 | 0.480 | 0.778 | schematic, vco |
 | range_high, highest frequency | at least 1.2 GHz | 1.602 | 1.285 | 1.988 | schematic, vco |
 | band_overlap, least overlap | at least 2% | 17.5 | 15.0 | 21.1 | schematic, vco |
-| jitter, 100 kHz to 25 MHz at N = 23.25 | at most 15 ps | 28.65 (missed) | tt only | tt only | model, model |
-| frac_spur_gain, five samples | at least 15 dB | 38.6 | 36.8 | 41.3 | model, model |
+| jitter, 100 kHz to 25 MHz at N = 23.25 | at most 15 ps | 29.60 (missed) | tt only | tt only | model, model |
+| frac_spur_gain, five samples | at least 15 dB | 38.9 | 37.1 | 41.7 | model, model |
 | relock after 1 ms of standby | at most 3 us | not built | not built | not built | model |
 | ref_spur | at most -32 dBc | ss only | not built | ss only | extracted layout, refspur |
-| bandwidth_low after trim | at least 1.6 MHz | 1.84 | 1.91 | 1.92 | model, model |
-| bandwidth_high after trim | at most 2.4 MHz | 1.99 | 2.02 | 2.19 | model, model |
-| phase_margin after trim | at least 55 deg | 63.0 | 61.3 | 64.3 | model, model |
+| bandwidth_low after trim | at least 1.6 MHz | 1.82 | 1.94 | 1.95 | model, model |
+| bandwidth_high after trim | at most 2.4 MHz | 1.97 | 2.06 | 2.31 | model, model |
+| phase_margin after trim | at least 55 deg | 63.1 | 61.0 | 63.9 | model, model |
 | power at 1.2 GHz | at most 22 mW | 7.88 | tt only | tt only | schematic, loop |
-| model_match, step response | at most 20% | 24.5 (missed) | 22.8 (missed) | 27.4 (missed) | model and schematic, loop |
-| lock_tt, settled phase error | at most 50 ps | 41.1 | tt only | tt only | schematic, loop |
-| lock, settled phase error | at most 50 ps | 41.1 | 137 (missed) | 32.0 | schematic, loop |
-| logic_bench, failed checks | 0 | 0 (31 listed misses) | no corner | no corner | model, logic |
+| model_match, step response | at most 20% | 29.4 (missed) | 30.7 (missed) | 32.3 (missed) | model and schematic, loop |
+| lock_tt, settled phase error | at most 50 ps | 35.6 | tt only | tt only | schematic, loop |
+| lock, settled phase error | at most 50 ps | 35.6 | 17.1 | 42.1 | schematic, loop |
+| logic_bench, failed checks | 0 | 0 (21 listed misses) | no corner | no corner | model, logic |
 | flow_setup, flow_hold, flow_violations | 0 | not built | not built | not built | flow |
-| calibration_range (own row) | 0 unlocked targets | 0 | 2 (missed) | 2 (missed) | model, model |
+| calibration_range (own row) | 0 unlocked targets | 0 | 0 | 0 | model, model |
 | drift (own row) | at most 5% | 4.22 | 7.14 (missed) | 4.75 | schematic, drift |
-| tuning_margin (own row) | at least 0% | 0.55 | -3.90 (missed) | 1.34 | schematic, drift |
+| tuning_margin (own row) | at least 0% | 0.54 | -3.90 (missed) | 1.34 | schematic, drift |
 | filter_margin (own row) | at least 55 deg | ss only | 57.5 | ss only | schematic, filter_ac |
 | trim_steps (own row) | at most 6% | 5.93 | 5.92 | 5.95 | schematic, bias |
 | bias_startup (own row) | 0 | 0 | 0 | 0 | schematic, bias |
@@ -123,12 +123,14 @@ simulated sensitivities and device noise.
 | behavioural_spur_gain (own row) | at least 15 dB | 38.8 | no corner | no corner | behavioural |
 
 The frac_spur_gain figures are the least of five mismatch samples at each
-corner (38.6 to 41.4 dB at tt). The model's bandwidth, margin and calibration
+corner (38.9 to 41.3 dB at tt). The model's bandwidth, margin and calibration
 figures come from a sweep of N = 16 to 24 with a pair across a band edge, in
-which the logic itself searches the band and trims the pump. At ss the two
-highest targets (N = 23.9 and 24) and at ff the two lowest (16 and 17.5)
-end in CAL_FAIL, because at Vr no band brackets them, so the bandwidth
-figures there cover the other eight targets.
+which the logic itself searches the band and trims the pump. Every target
+locks at every corner. At ss the two highest targets (N = 23.9 and 24) and at
+ff the two lowest (16 and 17.5) lie beyond the end band at Vr, so the
+sequencer screens them at the Vr tap on their side and, beyond that tap,
+trims from the ring's gain where the loop will lock. The widest bandwidth,
+2.31 MHz at ff, is the target at N = 17.5 on band 31.
 
 Other figures of the same runs:
 
@@ -137,15 +139,18 @@ Other figures of the same runs:
 | ring gain at the 1.2 GHz band, MHz/V | 249 | 210 | 299 | schematic, vco |
 | ring gain over all bands, MHz/V | 149 to 290 | 105 to 211 | 220 to 414 | schematic, vco |
 | ring and buffer power at 1.2 GHz, mW | 2.16 | 1.78 | 2.59 | schematic, vco |
-| ring phase noise at 1 MHz, dBc/Hz | -75.7 | | | estimate, model |
-| jitter by source: ring, op-amp, bias, pump, reference, residue, ps | 28.6, 0.8, 0.7, 0.4, 0.3, 0.3 | | | estimate, model |
+| ring phase noise at 1 MHz, dBc/Hz | -75.5 | | | estimate, model |
+| jitter by source: ring, op-amp, bias, pump, reference, residue, ps | 29.6, 0.8, 0.7, 0.4, 0.3, 0.3 | | | estimate, model |
 | unit current over the trim codes, uA | 3.53 to 20.98 | 2.89 to 17.12 | 4.35 to 25.96 | schematic, bias |
 | filter impedance at 2 MHz, kOhm | 11.61 | 13.48 | 9.87 | schematic, filter_ac |
 | pump charge per unit of edge offset against its DC current | 0.69 | 0.71 | 0.84 | schematic, dac |
-| loop band, trim and preset vctrl | 6, 11, 0.910 V | 0, 15, 0.980 V | 15, 6, 0.928 V | schematic, loop |
+| loop band, trim and preset vctrl | 6, 11, 0.896 V | 0, 14, 0.951 V | 15, 6, 0.923 V | schematic, loop |
+| loop power at 1.2 GHz, mW | 7.87 | 7.04 | 8.95 | schematic, loop |
 
 The transistor loop starts from the band and vctrl that its own tuning deck
-finds for 1.2 GHz and from the trim code that puts the bandwidth at 2 MHz,
+finds for 1.2 GHz, with the off band units of ring node ``b`` started at their
+running level (they float, and after a release from park they take
+microseconds to settle), and from the trim code that puts the bandwidth at 2 MHz,
 with the reference placed 300 ps ahead of the second retimed edge (the first
 divider cycle after reset has its own length), and runs for 0.9 us. The pump
 is unmuted just before that edge. The phase error is the largest of the last
@@ -156,11 +161,14 @@ same step, and prints the largest difference of the two responses, each about
 its own settled error, as a share of the step (`step_err_pct`).
 
 The loop figures above come from the clean-clone CI run of the commit that
-added the comparison with the model. At tt the error falls from 279 ps to
--44 ps within 400 ns and creeps back to -9 ps, and the model recovers about
-twice as fast in the first 100 ns (24.5% of the step, 22.8% at ss and 27.4%
-at ff). At ss the loop overshoots to -151 ps and has crept back only to
--109 ps at the end, so the lock row stays open there.
+made the calibration reach the ends of the band bank. The loop now locks at
+every corner (35.6, 17.1 and 42.1 ps). With the ring settled the transistor
+step is a clean one, and the model recovers faster than the transistors
+(29.4, 30.7 and 32.3% of the step). A scratch deck with sixteen units on the
+real loop filter reads only 0.65 to 0.67 of the pump's DC charge per unit of
+edge offset, against 0.99 to 1.02 into the model bench's ammeters, and with
+that gain set by hand the model comes to 16.0, 17.9 and 22.0%
+(doc/attempts, model_match attempt 3).
 
 CPU time of each bench, in seconds on one core, from the runs above (the loop and dac rows from the CI run):
 
@@ -170,15 +178,15 @@ CPU time of each bench, in seconds on one core, from the runs above (the loop an
 | drift | 108 | 110 | 107 |
 | bias | 15 | 16 | 16 |
 | filter_ac | 1 | 1 | 1 |
-| model, each of 7 runs a corner | 140 | 120 | 140 |
-| dac | 1339 | 1234 | 1519 |
-| loop, with the model's parameters and match | 3033 | 2659 | 3578 |
-| logic (no corner) | 77 | no corner | no corner |
-| behavioural (no corner) | 88 | no corner | no corner |
+| model, each of 7 runs a corner (the nominal run) | 166 | 153 | 195 |
+| dac | 1672 | 1562 | 1944 |
+| loop, with the model's parameters and match | 3711 | 3269 | 4175 |
+| logic (no corner) | 167 | no corner | no corner |
+| behavioural (no corner), DAC on and off | 45 | no corner | no corner |
 
 The loop and the dac bench are far above the 5 CPU minutes that the other
-benches keep to, so CI takes about 70 minutes on 8 cores (the last
-clean-clone run), not 30, which the pending list records. The block sweeps of the divider, retimer, pump,
+benches keep to, so CI takes about 80 minutes on 8 cores (the last
+clean-clone run, with one more simulation beside it), not 30, which the pending list records. The block sweeps of the divider, retimer, pump,
 op-amp and output buffer take 6 to 26 CPU minutes each and run as make
 targets (`bench/blocks.toml`) outside CI.
 
@@ -186,10 +194,14 @@ targets (`bench/blocks.toml`) outside CI.
 
 `signoff/pending` lists every row that is not met and every part of the
 specification that is not built yet, each with its reason, and CI prints it.
-The rows still missed are the jitter (the ring's bias noise), the ring's drift
-and tuning margin at ss, and the calibration range at the ends of the band
-bank at ss and ff. The hold bench and the model's standby case (row relock),
-the retimer layout (row ref_spur), the logic flow and the datasheet are still
-to come. The logic bench's listed misses (the model's static error from its
-fitted pump offset, the calibration range at ss and ff, and three older
-misses on hand-made tables) are printed by the bench and listed there too.
+The rows still missed are the jitter (the ring's bias noise), the model's
+match to the transistor step (the pump's charge gain into the real filter),
+and the ring's drift and tuning margin at ss, each with three attempts in
+doc/attempts. The hold bench and the model's standby case (row relock), the
+retimer layout (row ref_spur), the logic flow and the datasheet are still to
+come. The logic bench's listed misses (the model's static error from its
+fitted pump offset, and three older misses on hand-made tables) are printed
+by the bench and listed there too. The block sweeps at the crossings
+(doc/blocks.rst) left the detector's complement skew, the output buffer's
+power at ff with res and cap high and the retimer's latency at ss and -40 C
+slightly outside their budgets, which the list also carries.
