@@ -459,7 +459,7 @@ void div_errors(Checks& checks) {
                       now.trim == status.trim,
                   "after the refused writes: " + describe(now) + ", before: " + describe(status));
     checks.expect(settled.error_peak <= error_bound,
-                  format("after the refused writes: phase error up to %.1f ps", settled.error_peak * 1e12));
+                  format("after the refused writes: phase error up to %.1f ps, over 50 ps", settled.error_peak * 1e12));
 }
 
 // DIV change

@@ -1,11 +1,14 @@
 #!/usr/bin/env bash
 # Logic bench: the model's logic cases on each parameter table
+# run.sh [PART [TABLE...]] runs one part, or one part on some tables
 set -uo pipefail
 
 root=$PWD
 run=${SIGNOFF_DIR:-$root/build/logic}
 model=$root/build/model/mikal_model
+part=${1:-logic}
 tables=(fitted_tt.txt fitted_ss.txt fitted_ff.txt params_tt.txt params_ss_hand.txt params_ff_hand.txt)
+[ $# -gt 1 ] && tables=("${@:2}")
 
 # Drift of the ring at a fixed band and 0.9 V over supply and temperature, from
 # the drift bench on the schematic (tt, ss, ff). The hand-made tables take the
@@ -30,7 +33,7 @@ for table in "${tables[@]}"; do
   out=$run/$name
   mkdir -p "$out"
 
-  { time "$model" --params "$params" --out "$out" --drift "${measured_drift[$name]:-$worst_drift}" logic \
+  { time "$model" --params "$params" --out "$out" --drift "${measured_drift[$name]:-$worst_drift}" "$part" \
       > "$out/logic.out" 2> "$out/logic.err"; } 2> "$out/time"
   status=$?
   cpu=$(awk -v c="$cpu" '{ print c + $1 + $2 }' "$out/time")
@@ -44,30 +47,14 @@ for table in "${tables[@]}"; do
   fi
 
   # listed misses apart
-  listed=0
-  while IFS= read -r line; do
-    text=${line#FAIL }
-    if awk -v table="$name" -v text="$text" -F' [|] ' '
-         /^#/ || NF < 2 { next }
-         { split($1, key, " "); prefix = substr($1, length(key[1]) + 2) }
-         key[1] == table && index(text, prefix) == 1 { found = 1 }
-         END { exit !found }' "$misses"; then
-      echo "$name: listed miss: $text" >&2
-      listed=$((listed + 1))
-    else
-      echo "$name: $text" >&2
-    fi
-  done < <(grep '^FAIL ' "$out/logic.out")
-  stale=$(grep '^FAIL ' "$out/logic.out" | sed 's/^FAIL //' | awk -v table="$name" -F' [|] ' '
-    NR == FNR {
-      if (/^#/ || NF < 2) next
-      split($1, key, " ")
-      if (key[1] == table) { prefix[++n] = substr($1, length(key[1]) + 2) }
-      next
-    }
-    { for (i = 1; i <= n; i++) if (index($0, prefix[i]) == 1) hit[i] = 1 }
-    END { for (i = 1; i <= n; i++) if (!hit[i]) { print "stale listed miss: " prefix[i] > "/dev/stderr"; count++ }
-          print count + 0 }' "$misses" -)
+  if ! awk -v table="$name" -v part="$part" -f "$root/bench/logic/misses.awk" "$misses" "$out/logic.out" \
+      > "$out/misses.out"; then
+    echo "$misses could not be read" >&2
+    exit 1
+  fi
+  grep -Ev '^(listed|worse|stale) = ' "$out/misses.out" | sed "s/^/$name: /" >&2
+  listed=$(awk '$1 == "listed" && $2 == "=" { print $3 }' "$out/misses.out")
+  stale=$(awk '$1 == "stale" && $2 == "=" { print $3 }' "$out/misses.out")
   echo "failures_$name = $((count - listed + stale))"
   echo "listed_misses_$name = $listed"
   total=$((total + count - listed + stale))
