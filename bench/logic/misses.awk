@@ -1,6 +1,6 @@
 # Listed misses of the logic bench against the FAIL lines of a run
 #
-#   awk -v table=fitted_tt [-v part=logic_startup] -f misses.awk misses.txt RUN/fitted_tt/logic.out
+#   awk -v table=fitted_tt [-v part=logic_startup] [-v known="fitted_tt tt ..."] -f misses.awk misses.txt RUN/fitted_tt/logic.out
 #   awk -v refresh=1 -f misses.awk misses.txt RUN/*/logic.out > misses.new
 
 function garbled(why) {
@@ -64,6 +64,10 @@ FILENAME == ARGV[1] {
     rest = substr(key, length(name) + 2)
     if (name !~ /^[a-z0-9_]+$/ || rest !~ /^logic_[a-z_]+: ./) {
         garbled("not TABLE CASE: TEXT")
+        next
+    }
+    if (known != "" && index(" " known " ", " " name " ") == 0) {
+        garbled("no such table")
         next
     }
     if (name SUBSEP rest in seen) {

@@ -7,7 +7,8 @@ root=$PWD
 run=${SIGNOFF_DIR:-$root/build/logic}
 model=$root/build/model/mikal_model
 part=${1:-logic}
-tables=(fitted_tt.txt fitted_ss.txt fitted_ff.txt params_tt.txt params_ss_hand.txt params_ff_hand.txt)
+all_tables=(fitted_tt.txt fitted_ss.txt fitted_ff.txt params_tt.txt params_ss_hand.txt params_ff_hand.txt)
+tables=("${all_tables[@]}")
 [ $# -gt 1 ] && tables=("${@:2}")
 
 # Drift of the ring at a fixed band and 0.9 V over supply and temperature, from
@@ -23,6 +24,7 @@ cpu=0
 total=0
 total_listed=0
 misses=$root/bench/logic/misses.txt
+known=$(printf '%s\n' "${all_tables[@]}" | sed 's/\.txt$//; s/^params_//' | tr '\n' ' ')
 [ -f "$misses" ] || { echo "missing $misses" >&2; exit 1; }
 
 for table in "${tables[@]}"; do
@@ -47,7 +49,7 @@ for table in "${tables[@]}"; do
   fi
 
   # listed misses apart
-  if ! awk -v table="$name" -v part="$part" -f "$root/bench/logic/misses.awk" "$misses" "$out/logic.out" \
+  if ! awk -v table="$name" -v part="$part" -v known="$known" -f "$root/bench/logic/misses.awk" "$misses" "$out/logic.out" \
       > "$out/misses.out"; then
     echo "$misses could not be read" >&2
     exit 1

@@ -87,7 +87,22 @@ run fitted_tt "$work/nan.out" logic_startup
 check "figure not a number" "$(counts "$work/check.out")" "0/0/1"
 check "figure not a number, named" "$(grep -c '^unlisted: ' "$work/check.out")" 2
 
-# a garbled list, or no table, stops the check
+# a garbled list, an unknown table, or no table stops the check
+sed 's/^ss_hand /ss_hnad /' "$work/misses.txt" > "$work/garbled.txt"
+if awk -v table=fitted_tt -v known="fitted_tt ss_hand" -f "$matcher" "$work/garbled.txt" "$work/one.out" \
+    > /dev/null 2>&1; then
+  echo "FAIL unknown table accepted"
+  failures=$((failures + 1))
+else
+  echo "pass unknown table refused"
+fi
+if awk -v table=fitted_tt -v known="fitted_tt ss_hand" -f "$matcher" "$work/misses.txt" "$work/one.out" \
+    > /dev/null 2>&1; then
+  echo "pass known tables accepted"
+else
+  echo "FAIL known tables refused"
+  failures=$((failures + 1))
+fi
 for garble in 's/ | pump offset$//' 's/\[<= 93.6\]/[< 93.6]/' 's/^fitted_tt logic_startup:/fitted_tt startup:/' \
     '2p'; do
   sed "$garble" "$work/misses.txt" > "$work/garbled.txt"
