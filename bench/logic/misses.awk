@@ -143,7 +143,6 @@ END {
         for (i = 1; i <= n; i++) {
             if (!hit[i]) {
                 printf "dropped, seen nowhere: %s %s\n", entry_table[i], whole[i] > "/dev/stderr"
-                raw[line_of[i]] = ""
                 dropped[line_of[i]] = 1
             } else if (i in prefix) {
                 raw[line_of[i]] = entry_table[i] " " prefix[i] "[" sense[i] " " seen_value[i] "]" suffix[i] \
