@@ -17,6 +17,15 @@ spice sequence.sp
 
 current=$(figure unit_current_a unit.log)
 half=$(calc "$vdd / 2")
+
+# The bias's operating point can land with the source mirror off and Vr below
+# ground, which leaves a steady current into the filter and a charge offset of
+# hundreds of fC a cycle. Both decks must start with Vr near mid-rail.
+for log in unit.log sequence.log; do
+  start=$(figure vr_start_v "$log")
+  awk -v vr="$start" -v half="$half" 'BEGIN { exit !(vr > half - 0.2 && vr < half + 0.2) }' \
+    || { echo "$log: Vr starts at $start V, not near $half V" >&2; exit 1; }
+done
 tref=$(figure tref_s sequence.log)
 period=$(figure tref_period_s sequence.log)
 count=$(figure cycles sequence.log)

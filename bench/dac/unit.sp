@@ -29,6 +29,7 @@ xflt icp vr vdda 0 0 vctrl dump ibop ibdump vdda 0 loop_filter
 
 .control
 op
+let vr_start = v(vr)
 let sink = -i(vamm) / 16
 alter vup dc = 0
 alter vupb dc = $&supply
@@ -37,6 +38,8 @@ alter vdnb dc = 0
 op
 let source = i(vamm) / 16
 let sink = op1.sink
+let vr_start = op1.vr_start
+echo "vr_start_v = $&vr_start"
 let unit_current = (sink + source) / 2
 echo "unit_sink_a = $&sink"
 echo "unit_source_a = $&source"
