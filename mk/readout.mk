@@ -5,7 +5,7 @@ READOUT_CXX ?= g++
 READOUT_CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Wpedantic
 READOUT_HEADERS := $(wildcard $(ROOT)/readout/*.hpp)
 READOUT_LIBRARY := $(addprefix $(READOUT_BUILD)/,waveform.o tone.o spectrum.o phase_noise.o parameters.o loop.o command_line.o)
-READOUT_TOOLS := $(addprefix $(READOUT_BUILD)/,spur_readout spur_search jitter_integrate jitter_budget cycles)
+READOUT_TOOLS := $(addprefix $(READOUT_BUILD)/,spur_readout spur_search jitter_integrate jitter_budget cycles kicks)
 
 .PHONY: readout readout-test
 all: readout
@@ -20,6 +20,9 @@ $(READOUT_BUILD)/spur_readout $(READOUT_BUILD)/spur_search $(READOUT_BUILD)/jitt
 $(READOUT_BUILD)/cycles: $(READOUT_BUILD)/cycles.o
 	$(READOUT_CXX) $(READOUT_CXXFLAGS) -o $@ $^
 
+$(READOUT_BUILD)/kicks: $(READOUT_BUILD)/kicks.o $(READOUT_BUILD)/command_line.o
+	$(READOUT_CXX) $(READOUT_CXXFLAGS) -o $@ $^
+
 $(READOUT_BUILD)/%.o: $(ROOT)/readout/%.cpp $(READOUT_HEADERS)
 	@mkdir -p $(@D)
 	$(READOUT_CXX) $(READOUT_CXXFLAGS) -c -o $@ $<
@@ -32,4 +35,5 @@ readout-test: readout $(READOUT_BUILD)/spectrum_test
 	bash $(ROOT)/tests/readout/cycles.sh $(READOUT_BUILD)/cycles $(READOUT_BUILD)/test-cycles
 	$(READOUT_BUILD)/spectrum_test
 	bash $(ROOT)/tests/readout/spurs.sh $(READOUT_BUILD)/spur_search $(READOUT_BUILD)/test-spurs
+	bash $(ROOT)/tests/readout/kicks.sh $(READOUT_BUILD)/kicks $(READOUT_BUILD)/test-kicks
 	bash $(ROOT)/tests/readout/jitter.sh $(READOUT_BUILD) $(ROOT)/tests/cases/readout $(READOUT_BUILD)/test-jitter

@@ -253,6 +253,9 @@ int step_case(CaseContext& context) {
 
 int noise_case(CaseContext& context) {
     const Params& params = context.params;
+    if (!params.has_noise) {
+        throw std::runtime_error("noise: " + context.params_path + " holds no noise figures (ring_pn and the rest)");
+    }
     const Ratio ratio = ratio_of(context.n > 0.0 ? context.n : 23.25);
     Model model(params);
     const LockResult lock = start_and_lock(model, ratio, loop_options);
@@ -267,7 +270,7 @@ int noise_case(CaseContext& context) {
     std::FILE* file = open_output(loop_path);
     std::fprintf(file, "icp %.9g\nkv %.9g\nn %.9g\nf0 %.9g\n", loop.icp, loop.kv, loop.n, loop.f0);
     std::fprintf(file, "r1 %.9g\nc1 %.9g\nc2 %.9g\nr3 %.9g\nc3 %.9g\n", loop.r1, loop.c1, loop.c2, loop.r3, loop.c3);
-    std::fprintf(file, "opamp_gbw %.9g\ndelay %.9g\n", loop.opamp_gbw, loop.delay);
+    std::fprintf(file, "opamp_gbw %.9g\ndelay %.9g\ntuning_pole %.9g\n", loop.opamp_gbw, loop.delay, loop.tuning_pole);
     std::fclose(file);
 
     const std::string residue_path = context.file("residue.txt");
@@ -309,6 +312,7 @@ Loop small_signal(const Model& model, double n, double vctrl) {
     loop.c3 = params.c3;
     loop.opamp_gbw = params.opamp_gbw;
     loop.delay = params.div_delay + params.retimer_latency / loop.f0;
+    loop.tuning_pole = params.tuning_pole;
     return loop;
 }
 

@@ -103,14 +103,15 @@ LoopFilter::LoopFilter(const Params& params)
       slew_full_(params.opamp_slew),
       vmin_(params.vctrl_min),
       vmax_(params.vctrl_max),
-      tau_(params.r1 * params.c1 * params.c2 / (params.c1 + params.c2)) {}
+      tau_(params.r1 * params.c1 * params.c2 / (params.c1 + params.c2)),
+      pole_(two_pi * params.tuning_pole) {}
 
 void LoopFilter::start(double time, double vr) {
     vr_ = vr;
     current_ = 0.0;
     reset_ = false;
     low_power_ = false;
-    build(time, State{0.0, 0.0, vr, vr}, Mode::linear, true);
+    build(time, State{0.0, 0.0, vr, vr, vr}, Mode::linear, true);
 }
 
 void LoopFilter::set_current(double time, double current) {
@@ -135,7 +136,7 @@ void LoopFilter::set_switches(double time, bool reset, bool low_power, double vr
 
 LoopFilter::State LoopFilter::state(double time) const {
     const double s = time - origin_;
-    return State{charge_.value(s), difference_.value(s), output_.value(s), vctrl_.value(s)};
+    return State{charge_.value(s), difference_.value(s), output_.value(s), vctrl_.value(s), tuned_.value(s)};
 }
 
 void LoopFilter::build(double time, State now, Mode mode, bool choose) {
@@ -161,6 +162,7 @@ void LoopFilter::build(double time, State now, Mode mode, bool choose) {
         target_.add(0.0, 0, vr_);
         output_ = target_.lowpass(omega_, now.output);
         vctrl_ = output_.lowpass(1.0 / (r3_ * c3_), now.vctrl);
+        tuned_ = vctrl_.lowpass(pole_, now.tuned);
         return;
     }
 
@@ -213,6 +215,7 @@ void LoopFilter::build(double time, State now, Mode mode, bool choose) {
     demand_.add(target_, omega_);
     demand_.add(output_, -omega_);
     vctrl_ = output_.lowpass(1.0 / (r3_ * c3_), now.vctrl);
+    tuned_ = vctrl_.lowpass(pole_, now.tuned);
 }
 
 // Largest of the conditions that end the present mode. It is negative while

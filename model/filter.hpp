@@ -37,12 +37,14 @@ public:
     enum class Mode { linear, slew_up, slew_down, clamp_high, clamp_low, reset };
 
     // charge = C1 u1 + C2 u2 and difference = u2 - u1, where u1 and u2 are the
-    // voltages across C1 and C2 (output side minus summing node)
+    // voltages across C1 and C2 (output side minus summing node). tuned is
+    // vctrl through the ring's tuning pole, the voltage its frequency follows.
     struct State {
         double charge;
         double difference;
         double output;
         double vctrl;
+        double tuned;
     };
 
     explicit LoopFilter(const Params& params);
@@ -61,6 +63,7 @@ public:
 
     State state(double time) const;
     double vctrl(double time) const { return vctrl_.value(time - origin_); }
+    double tuned(double time) const { return tuned_.value(time - origin_); }
     double output(double time) const { return output_.value(time - origin_); }
     Mode mode() const { return mode_; }
     double origin() const { return origin_; }
@@ -76,6 +79,7 @@ private:
     double omega_full_, slew_full_;
     double vmin_, vmax_;
     double tau_;
+    double pole_;
 
     // switches and input
     bool reset_ = false;
@@ -88,7 +92,7 @@ private:
     Mode mode_ = Mode::linear;
     double omega_ = 0.0;
     double slew_ = 0.0;
-    ExpSum charge_, difference_, target_, output_, demand_, vctrl_;
+    ExpSum charge_, difference_, target_, output_, demand_, vctrl_, tuned_;
     double scanned_ = 0.0;
     double change_ = std::numeric_limits<double>::infinity();
     Mode change_mode_ = Mode::linear;

@@ -42,6 +42,9 @@ Model::Model(const Params& params, const ModelOptions& options)
     : params_(params), options_(options), ring_(params), filter_(params), noise_state_(options.noise_seed) {
     // White reference phase noise of ref_pn dBc/Hz over 0 to fref/2, as edge jitter
     if (options_.reference_noise) {
+        if (!params_.has_noise) {
+            throw std::runtime_error("reference noise asked for without ref_pn in the parameters");
+        }
         const double phase_rms = std::sqrt(2.0 * std::pow(10.0, params_.ref_pn / 10.0) * params_.fref / 2.0);
         reference_jitter_ = phase_rms / (two_pi * params_.fref);
     }
@@ -115,7 +118,7 @@ void Model::step_to(double target) {
 }
 
 double Model::frequency_at(double time) const {
-    return ring_.frequency(band_, filter_.vctrl(time));
+    return ring_.frequency(band_, filter_.tuned(time));
 }
 
 double Model::ring_frequency() const {
@@ -137,7 +140,7 @@ double Model::ring_integral(double from, double to) const {
     return sum;
 }
 
-// The ring's phase is the integral of f(band, vctrl(t)) over the filter's exact
+// The ring's phase is the integral of f(band, tuned(t)) over the filter's exact
 // trajectory. A rising edge is where it crosses a whole cycle, found by Newton
 // steps on that integral.
 bool Model::ring_step(double limit) {

@@ -245,7 +245,7 @@ Params read_params(const std::string& path) {
     if (params.ring_band.count(0) == 0 || params.ring_band.count(31) == 0) {
         throw std::runtime_error(path + ": key 'ring_band': bands 0 and 31 are required");
     }
-    params.ring_pn = reader.spectrum("ring_pn", true);
+    params.tuning_pole = reader.positive("tuning_pole");
     if (reader.has("ring_drift")) {
         params.ring_drift = reader.positive("ring_drift");
     }
@@ -305,11 +305,27 @@ Params read_params(const std::string& path) {
         throw std::runtime_error(path + ": keys 'vctrl_min' < 'vr_low' < 'vr' < 'vr_high' < 'vctrl_max' must hold");
     }
 
-    // noise
-    params.pump_noise = reader.spectrum("pump_noise", false);
-    params.opamp_noise = reader.spectrum("opamp_noise", false);
-    params.bias_noise = reader.spectrum("bias_noise", false);
-    params.ref_pn = reader.scalar("ref_pn");
+    // Noise comes as a whole or not at all: a run that serves no noise row
+    // leaves its decks out.
+    const std::vector<std::string> noise_keys = {"ring_pn", "pump_noise", "opamp_noise", "bias_noise", "ref_pn"};
+    std::size_t noise_given = 0;
+    for (const std::string& key : noise_keys) {
+        noise_given += reader.has(key) ? 1 : 0;
+    }
+    if (noise_given == noise_keys.size()) {
+        params.has_noise = true;
+        params.ring_pn = reader.spectrum("ring_pn", true);
+        params.pump_noise = reader.spectrum("pump_noise", false);
+        params.opamp_noise = reader.spectrum("opamp_noise", false);
+        params.bias_noise = reader.spectrum("bias_noise", false);
+        params.ref_pn = reader.scalar("ref_pn");
+    } else if (noise_given != 0) {
+        for (const std::string& key : noise_keys) {
+            if (!reader.has(key)) {
+                throw std::runtime_error(path + ": missing key '" + key + "' (the noise keys come all or none)");
+            }
+        }
+    }
     params.cpu_seconds = reader.scalar("cpu_seconds");
 
     reader.check_all_used();

@@ -24,6 +24,7 @@ struct Params {
     std::map<int, std::vector<double>> ring_band;
     SpectrumPoints ring_pn;
     double ring_drift = 0.0;  // optional: largest frequency change over supply and temperature, a fraction
+    double tuning_pole = 0.0; // Hz, from vctrl to the ring's frequency
 
     double div_delay = 0.0;
     double retimer_latency = 0.0;
@@ -50,6 +51,7 @@ struct Params {
     double vr_low = 0.0;
     double vr_high = 0.0;
 
+    bool has_noise = false;  // ring_pn, pump_noise, opamp_noise, bias_noise and ref_pn
     SpectrumPoints pump_noise;
     SpectrumPoints opamp_noise;
     SpectrumPoints bias_noise;

@@ -52,7 +52,7 @@ void note_extension(const std::string& key, const mikal::PowerLaw& profile, doub
 }
 
 void compare_filter(const mikal::KeyFile& loop_file, const mikal::KeyFile& parameters) {
-    for (const std::string key : {"r1", "c1", "c2", "r3", "c3", "opamp_gbw"}) {
+    for (const std::string key : {"r1", "c1", "c2", "r3", "c3", "opamp_gbw", "tuning_pole"}) {
         const double in_loop = loop_file.number(key);
         const double measured = parameters.number(key);
         if (std::fabs(in_loop - measured) > 0.01 * measured) {

@@ -25,6 +25,7 @@ Loop Loop::from(const KeyFile& file) {
     loop.c3 = file.number("c3");
     loop.opamp_gbw = file.number("opamp_gbw");
     loop.delay = file.number("delay");
+    loop.tuning_pole = file.number("tuning_pole");
     return loop;
 }
 
@@ -44,9 +45,13 @@ Complex Loop::transimpedance(double frequency) const {
     return feedback * follower(frequency);
 }
 
+Complex Loop::tuning(double frequency) const {
+    return 1.0 / Complex(1.0, frequency / tuning_pole);
+}
+
 Complex Loop::forward(double frequency) const {
     const Complex s(0.0, 2.0 * pi * frequency);
-    return transimpedance(frequency) * (2.0 * pi * kv) / s;
+    return transimpedance(frequency) * tuning(frequency) * (2.0 * pi * kv) / s;
 }
 
 Complex Loop::open_loop(double frequency) const {
@@ -60,7 +65,8 @@ double Loop::open_loop_phase_deg(double frequency) const {
     const Complex series = r1 + 1.0 / (s * c1);
     const double radians = std::arg(series) - std::arg(1.0 + s * c2 * series) +
                            std::arg(2.0 * pi * opamp_gbw / (s + 2.0 * pi * opamp_gbw)) -
-                           std::arg(1.0 + s * r3 * c3) - pi / 2.0 - 2.0 * pi * frequency * delay;
+                           std::arg(1.0 + s * r3 * c3) + std::arg(tuning(frequency)) - pi / 2.0 -
+                           2.0 * pi * frequency * delay;
     return radians * 180.0 / pi;
 }
 

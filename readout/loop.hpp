@@ -15,6 +15,7 @@ struct Loop {
     double r1 = 0.0, c1 = 0.0, c2 = 0.0, r3 = 0.0, c3 = 0.0;
     double opamp_gbw = 0.0;  // Hz
     double delay = 0.0;      // s
+    double tuning_pole = 0.0;  // Hz, vctrl to the ring's frequency
 
     static Loop from(const KeyFile& file);
 
@@ -22,6 +23,8 @@ struct Loop {
     std::complex<double> transimpedance(double frequency) const;
     // op-amp input to vctrl
     std::complex<double> follower(double frequency) const;
+    // vctrl to the ring's frequency, over Kv
+    std::complex<double> tuning(double frequency) const;
     // pump current to output phase, open loop (rad/A)
     std::complex<double> forward(double frequency) const;
     std::complex<double> open_loop(double frequency) const;

@@ -38,6 +38,7 @@ const std::vector<KeySpec> parameter_keys = {
     {"ring_vctrl", any_count, false},
     {"ring_band", any_count, true},
     {"ring_pn", 2, true},
+    {"tuning_pole", 1, false},
     {"div_delay", 1, false},
     {"retimer_latency", 1, false},
     {"path_skew", 1, false},
@@ -71,6 +72,7 @@ const std::vector<KeySpec> loop_keys = {
     {"icp", 1, false}, {"kv", 1, false}, {"n", 1, false},  {"f0", 1, false},
     {"r1", 1, false},  {"c1", 1, false}, {"c2", 1, false}, {"r3", 1, false},
     {"c3", 1, false},  {"opamp_gbw", 1, false}, {"delay", 1, false},
+    {"tuning_pole", 1, false},
 };
 
 void require_positive(const KeyFile& file, const std::vector<std::string>& keys) {
@@ -261,7 +263,8 @@ KeyFile read_parameters(const std::string& path) {
     require_positive(file, {"pump_noise", "opamp_noise", "bias_noise"});
 
     require_positive(file, {"vdd", "fref", "div_delay", "retimer_latency", "detector_overlap", "unit_up", "unit_dn",
-                            "unit_trim", "pump_charge_gain", "r1", "c1", "c2", "r3", "c3", "opamp_gbw", "opamp_slew"});
+                            "unit_trim", "pump_charge_gain", "r1", "c1", "c2", "r3", "c3", "opamp_gbw", "opamp_slew",
+                            "tuning_pole"});
     if (!(file.number("vctrl_min") < file.number("vctrl_max")) ||
         !(file.number("vr_low") < file.number("vr") && file.number("vr") < file.number("vr_high"))) {
         throw file_error(path, "vctrl_min < vctrl_max and vr_low < vr < vr_high must hold");
@@ -271,7 +274,7 @@ KeyFile read_parameters(const std::string& path) {
 
 KeyFile read_loop(const std::string& path) {
     KeyFile file = read_key_file(path, loop_keys);
-    require_positive(file, {"icp", "kv", "n", "f0", "r1", "c1", "c2", "r3", "c3", "opamp_gbw"});
+    require_positive(file, {"icp", "kv", "n", "f0", "r1", "c1", "c2", "r3", "c3", "opamp_gbw", "tuning_pole"});
     if (!(file.number("delay") >= 0.0)) {
         throw file_error(path, "delay must not be negative");
     }

@@ -7,7 +7,7 @@ cd "$run"
 
 corner=${SIGNOFF_CORNER:?}
 temp=${SIGNOFF_TEMP:?}
-seed=${SIGNOFF_SEED:-0}
+seed=${SIGNOFF_SEED:-}
 model=$root/build/model/mikal_model
 model_cases=(bandwidth spur noise)
 
@@ -57,7 +57,7 @@ band_code() {
 # Ring as the loop loads it. The divider and retimer clock pins are a
 # capacitor here: with both blocks in reset they cost ten times the ring's own
 # time steps and move its frequency by under 0.1%.
-ring_circuit() {
+ring_supplies() {
   cat <<EOF
 vdd vdd 0 {vdd}
 vb0 b0 0 0
@@ -67,12 +67,24 @@ vb3 b3 0 0
 vb4 b4 0 0
 vpark parksrc 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 rpark parksrc park 2k
-xvco vctrl b0 b1 b2 b3 b4 park ring vdd 0 vco
-xout ring vdd clkout vdd 0 outbuf
-cw_ring ring 0 12f
-cpins ring 0 14f
-cload clkout 0 0.5p
 EOF
+}
+
+# one ring, its nodes and instances named with suffix $1, tuned from node $2
+ring_instance() {
+  local name=${1:-} control=${2:-vctrl}
+  cat <<EOF
+xvco$name $control b0 b1 b2 b3 b4 park ring$name vdd 0 vco
+xout$name ring$name vdd clkout$name vdd 0 outbuf
+cw_ring$name ring$name 0 12f
+cpins$name ring$name 0 14f
+cload$name clkout$name 0 0.5p
+EOF
+}
+
+ring_circuit() {
+  ring_supplies
+  ring_instance
 }
 
 # Ring tuning: a transient from the operating point for each Vctrl point, and
@@ -113,39 +125,84 @@ EOF
 tune_deck $bands_low > tune_low.sp
 tune_deck $bands_high > tune_high.sp
 
-# Pump: units at trim 16, each into its own ammeter at mid-supply. Path B
-# carries static up and dn levels for the unit currents, then path A takes one
-# zero-offset pulse pair from the detectors, which gives their reset overlap
-# and the net charge of the pair. The sixteen units are split over two decks,
-# because ngspice expands one deck of sixteen units and the detectors in more
-# time than two of eight. The first deck goes on with a pair whose reference
-# leads by the gain offset and one whose reference lags by it, and the charge
-# between them gives the pump's charge gain.
+# One pump unit on its own, for the decks that need a unit's currents or noise
+# apart from the other fifteen. Its port list is written here only.
+pump_unit() {
+  local name=$1 upa=$2 upa_b=$3 dna=$4 dna_b=$5 out=$6 dump=$7 vbn=$8 vbp=$9
+  echo "$name $upa $upa_b $dna $dna_b 0 vdd 0 vdd 0 vdd 0 $out $dump $vbn $vbp vdd 0 cp_unit"
+}
+
+# Unit currents: sixteen single units at trim 16, each into its own ammeter at
+# mid-supply, all on path A with static levels, first sinking (up) and then
+# sourcing (dn). Each instance draws its own mismatch sample.
+units_deck() {
+  local unit
+  cat <<EOF
+* unit currents up and down, one ammeter a unit
+$(models)
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vupa upa 0 {vdd}
+vupa_b upa_b 0 0
+vdna dna 0 0
+vdna_b dna_b 0 {vdd}
+xbias vdd 0 0 0 0 0 0 vdd vbn vbp ibop ibdump vr vdd 0 bias
+xmload_op ibop ibop 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmload_dump ibdump ibdump 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_vbn vbn 0 15f
+cw_vbp vbp 0 15f
+EOF
+  for ((unit = 0; unit < 16; unit++)); do
+    pump_unit "xu$unit" upa upa_b dna dna_b "out$unit" mid vbn vbp
+    echo "vout$unit out$unit 0 {vdd/2}"
+  done
+  cat <<EOF
+.control
+let unit_up = vector(16)
+let unit_dn = vector(16)
+op
+$(for ((unit = 0; unit < 16; unit++)); do echo "let const.unit_up[$unit] = -i(vout$unit)"; done)
+alter vupa dc = 0
+alter vupa_b dc = $vdd
+alter vdna dc = $vdd
+alter vdna_b dc = 0
+op
+$(for ((unit = 0; unit < 16; unit++)); do echo "let const.unit_dn[$unit] = i(vout$unit)"; done)
+setplot const
+echo "param unit_up \$&unit_up"
+echo "param unit_dn \$&unit_dn"
+.endc
+.end
+EOF
+}
+units_deck > units.sp
+
+# Pump charge: the sixteen units of cp_dac at trim 16 into the loop filter,
+# through an ammeter before icp, with the dump on the filter's follower. The
+# detectors give one zero-offset pulse pair (their reset overlap and the
+# offset charge), then a pair whose reference leads by the gain offset and one
+# whose reference lags by it. The charge between the last two, over the units'
+# DC currents, is the pump's charge gain into the filter.
 gain_offset=200e-12
 pump_deck() {
-  local first=$1 last=$(($1 + 7)) gain=${2:-0} unit stop=15n
-  local ref="0 {vdd} 6n {vdd} 6.04n 0 16n 0 16.04n {vdd}"
-  local pha="0 {vdd} 6n {vdd} 6.04n 0 8n 0 8.04n {vdd}"
-  local phb="0 {vdd} 6.86n {vdd} 6.9n 0 8.86n 0 8.9n {vdd}"
-  if ((gain)); then
-    ref="$ref $(pulse 20e-9 4e-9) $(pulse "30e-9 + $gain_offset" 4e-9)"
-    pha="$pha $(pulse "20e-9 + $gain_offset" 2e-9) $(pulse 30e-9 2e-9)"
-    phb="$phb $(pulse "20.86e-9 + $gain_offset" 2e-9) $(pulse 30.86e-9 2e-9)"
-    stop=39n
-  fi
+  local ref pha phb
+  ref="0 {vdd} $(pulse 6e-9 10e-9) $(pulse 20e-9 4e-9) $(pulse "30e-9 + $gain_offset" 4e-9)"
+  pha="0 {vdd} $(pulse 6e-9 2e-9) $(pulse "20e-9 + $gain_offset" 2e-9) $(pulse 30e-9 2e-9)"
+  phb="0 {vdd} $(pulse 6.86e-9 2e-9) $(pulse "20.86e-9 + $gain_offset" 2e-9) $(pulse 30.86e-9 2e-9)"
   cat <<EOF
-* pump units $first to $last, detector overlap and zero-offset charge
+* pump units, detector overlap, offset charge and charge gain into the loop filter
 $(models)
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-vmid mid 0 {vdd/2}
-vsel sel 0 {vdd}
-vselb selb 0 0
-vupb upb 0 {vdd}
-vupbb upbb 0 0
+vupb upb 0 0
+vupb_b upb_b 0 {vdd}
 vdnb dnb 0 0
-vdnbb dnbb 0 {vdd}
+vdnb_b dnb_b 0 {vdd}
+vsel sel 0 0
+vmute mute 0 0
 vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+vfrst frstsrc 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+rfrst frstsrc frst 2k
 vref refsrc 0 pwl($ref)
 vpha phasrc 0 pwl($pha)
 vphb phbsrc 0 pwl($phb)
@@ -160,68 +217,49 @@ cw_ref ref 0 15f
 cw_pha pha 0 4f
 cw_phb phb 0 4f
 xbias vdd 0 0 0 0 0 0 vdd vbn vbp ibop ibdump vr vdd 0 bias
-xmload_op ibop ibop 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmload_dump ibdump ibdump 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpfd ref pha phb rst upa upa_b dna dna_b upx upx_b dnx dnx_b late vdd 0 pfd
-* route, and the other eight units' inputs at 3 fF each (AC at 1 GHz)
-cw_upa upa 0 74f
-cw_upa_b upa_b 0 74f
-cw_dna dna 0 74f
-cw_dna_b dna_b 0 74f
-cw_vbn vbn 0 50f
-cw_vbp vbp 0 50f
-EOF
-  for ((unit = first; unit <= last; unit++)); do
-    echo "xu$unit upa upa_b dna dna_b upb upbb dnb dnbb sel selb 0 out$unit mid vbn vbp vdd 0 cp_unit"
-    echo "vout$unit out$unit 0 {vdd/2}"
-  done
-  cat <<EOF
+xdac upa upa_b dna dna_b upb upb_b dnb dnb_b
++ sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel
++ mute pump dump vbn vbp vdd 0 cp_dac
+vamm pump icp 0
+xflt icp vr frst 0 0 vctrl dump ibop ibdump vdd 0 loop_filter
+* routes as in mikal_analog
+cw_upa upa 0 15f
+cw_upa_b upa_b 0 15f
+cw_dna dna 0 15f
+cw_dna_b dna_b 0 15f
+cw_upx upx 0 15f
+cw_upx_b upx_b 0 15f
+cw_dnx dnx 0 15f
+cw_dnx_b dnx_b 0 15f
+cw_icp icp 0 10f
+cw_dump dump 0 10f
+cw_vctrl vctrl 0 8f
+cw_vr vr 0 8f
+cw_vbn vbn 0 15f
+cw_vbp vbp 0 15f
+cw_ibop ibop 0 5f
+cw_ibdump ibdump 0 5f
 .control
-let unit_up = vector(8)
-let unit_dn = vector(8)
-let vr = 0
-let charge = 0
-let lead = 0
-let lag = 0
-op
-$(for ((unit = first; unit <= last; unit++)); do echo "let const.unit_up[$((unit - first))] = -i(vout$unit)"; done)
-let const.vr = v(vr)
-alter vupb dc = 0
-alter vupbb dc = $vdd
-alter vdnb dc = $vdd
-alter vdnbb dc = 0
-op
-$(for ((unit = first; unit <= last; unit++)); do echo "let const.unit_dn[$((unit - first))] = i(vout$unit)"; done)
-alter vdnb dc = 0
-alter vdnbb dc = $vdd
-alter vsel dc = 0
-alter vselb dc = $vdd
-save v(upa) v(dna) $(for ((unit = first; unit <= last; unit++)); do printf 'i(vout%d) ' "$unit"; done)
-tran 20p $stop 0 100p
+save v(upa) v(dna) v(vr) i(vamm)
+tran 20p 39n 0 100p
+meas tran vr_dc find v(vr) at=1n
+echo "param vr \$&vr_dc"
 meas tran up_on when v(upa)=$half rise=1 td=5n
 meas tran dn_on when v(dna)=$half rise=1 td=5n
 meas tran up_off when v(upa)=$half fall=1 td=5n
 meas tran dn_off when v(dna)=$half fall=1 td=5n
 let overlap = min(up_off, dn_off) - max(up_on, dn_on)
 echo "param detector_overlap \$&overlap"
-$(for ((unit = first; unit <= last; unit++)); do echo "meas tran q$unit integ i(vout$unit) from=5n to=15n"; echo "let const.charge = const.charge - q$unit"; done)
-EOF
-  if ((gain)); then
-    for ((unit = first; unit <= last; unit++)); do
-      echo "meas tran lead$unit integ i(vout$unit) from=19n to=29n"
-      echo "meas tran lag$unit integ i(vout$unit) from=29n to=39n"
-      echo "let const.lead = const.lead - lead$unit"
-      echo "let const.lag = const.lag - lag$unit"
-    done
-  fi
-  cat <<EOF
-setplot const
-echo "param unit_up \$&unit_up"
-echo "param unit_dn \$&unit_dn"
-echo "param vr \$&vr"
+meas tran q integ i(vamm) from=5n to=15n
+meas tran lead integ i(vamm) from=19n to=29n
+meas tran lag integ i(vamm) from=29n to=39n
+let charge = -q
+let charge_lead = -lead
+let charge_lag = -lag
 echo "param pump_offset_charge \$&charge"
-echo "param charge_lead \$&lead"
-echo "param charge_lag \$&lag"
+echo "param charge_lead \$&charge_lead"
+echo "param charge_lag \$&charge_lag"
 .endc
 .end
 EOF
@@ -234,8 +272,7 @@ pulse() {
   echo "$start {vdd} $(calc "$start + 40e-12") 0 $(calc "$start + $2") 0 $(calc "$start + $2 + 40e-12") {vdd}"
 }
 
-pump_deck 0 1 > pump_a.sp
-pump_deck 8 > pump_b.sp
+pump_deck > pump.sp
 
 trim_deck() {
   cat <<EOF
@@ -253,8 +290,8 @@ vt4 t4 0 0
 vsel0 vrsel0 0 0
 vsel1 vrsel1 0 0
 xbias vdd vrsel0 vrsel1 t0 t1 t2 t3 t4 vbn vbp ibop ibdump vr vdd 0 bias
-xup vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 oup mid vbn vbp vdd 0 cp_unit
-xdn 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 odn mid vbn vbp vdd 0 cp_unit
+$(pump_unit xup vdd 0 0 vdd oup mid vbn vbp)
+$(pump_unit xdn 0 vdd vdd 0 odn mid vbn vbp)
 vup_out oup 0 {vdd/2}
 vdn_out odn 0 {vdd/2}
 .control
@@ -386,10 +423,10 @@ vvr vr 0 dc {vdd/2} ac 1
 xbias vdd 0 0 0 0 0 0 vdd vbn vbp ibop ibdump vbias_r vdd 0 bias
 vgn gn 0 0
 vgp gp 0 0
-xup vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 oup mid vbn vbp vdd 0 cp_unit
-xdn 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 odn mid vbn vbp vdd 0 cp_unit
-xup_dev vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 oupd mid gn gp vdd 0 cp_unit
-xdn_dev 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 odnd mid gn gp vdd 0 cp_unit
+$(pump_unit xup vdd 0 0 vdd oup mid vbn vbp)
+$(pump_unit xdn 0 vdd vdd 0 odn mid vbn vbp)
+$(pump_unit xup_dev vdd 0 0 vdd oupd mid gn gp)
+$(pump_unit xdn_dev 0 vdd vdd 0 odnd mid gn gp)
 vup oup 0 {vdd/2}
 vdn odn 0 {vdd/2}
 vupd oupd 0 {vdd/2}
@@ -423,6 +460,19 @@ echo "noise opamp \$&inoise_spectrum"
 EOF
 }
 noise_deck > noise.sp
+
+# Run kinds. Row jitter is judged only at tt at its own temperature, so the
+# ring and pump noise decks run there alone; a mismatch sample serves row
+# frac_spur_gain alone, and the loop bench takes the parameters only.
+noise_run=0
+if ((params_only == 0)) && [ -z "$seed" ] && [ "$corner" = tt ] && awk -v t="$temp" 'BEGIN { exit !(t == 27) }'; then
+  noise_run=1
+fi
+if ((params_only == 0)) && [ -n "$seed" ]; then
+  model_cases=(spur)
+elif ((noise_run == 0)); then
+  model_cases=(bandwidth spur)
+fi
 
 spice_parallel tune_low.sp tune_high.sp
 measured tune_low.sp tune_high.sp
@@ -461,76 +511,37 @@ awk -v target="$target" -v points="$vctrl_points" '
 read -r band vsel kv < choice.txt
 period=$(calc "1 / $target")
 
-# Impulse sensitivity: charge kicks on one stage node at phases spread
-# over the cycle, each read from the shift of node b's edges two periods on
-kick_times() {
-  awk -v t0=8e-9 -v p="$period" -v n="$kick_count" -v m="$kick_spacing" \
-    'BEGIN { for (k = 0; k < n; k++) printf "%.6e\n", t0 + (k * m + (k + 0.5) / n) * p }'
-}
-kick_times > kicks.txt
-kick_deck() {
-  local wave
-  wave=$(awk -v q="$kick_charge" -v w=10e-12 '
-    BEGIN { printf "0 0" } { printf " %.6e 0 %.6e %.6e %.6e 0", $1 - w, $1, q / w, $1 + w }' kicks.txt)
+# Tuning pole: two rings at the chosen band, one held at the chosen Vctrl and
+# one stepped up by pole_step at pole_start. The second's extra phase settles
+# to a line that crosses zero one tuning delay after the step, and the pole
+# is taken as 1/(2 pi delay), which gives the loop the same phase well below
+# it. The step first slows the ring for about 2 ns (it couples into the bias
+# nodes), and that dip counts in the delay. Both rings drift alike after park,
+# so the difference leaves the drift out. The held ring's mean period places
+# the kicks below.
+pole_step=0.03
+pole_start=12e-9
+pole_stop=60e-9
+pole_fit=25e-9
+pole_deck() {
   cat <<EOF
-* ring impulse sensitivity from charge kicks on node a
+* ring tuning pole from a Vctrl step
 $(models)
-vctrl vctrl 0 $vsel
-$(ring_circuit)
-ikick 0 xvco.a pwl($wave)
+$(ring_supplies)
+vheld held 0 $vsel
+vstepped stepped 0 pwl(0 $vsel $pole_start $vsel $(calc "$pole_start + 20e-12") $(calc "$vsel + $pole_step"))
+$(ring_instance _held held)
+$(ring_instance _stepped stepped)
 .control
 $(band_code "$band")
-save v(xvco.a) v(xvco.b)
-tran $(calc "$period / 75") $(calc "8e-9 + ($kick_count * $kick_spacing + 4) * $period")
-wrdata kick.txt v(xvco.a) v(xvco.b)
+save v(ring_held) v(ring_stepped)
+tran $(calc "$period / 50") $pole_stop
+wrdata pole.txt v(ring_held) v(ring_stepped)
 .endc
 .end
 EOF
 }
-kick_deck > kick.sp
-
-# Ring noise sources: a stage with its switch on and its output held at
-# mid-supply, on the parked ring's own bias and on ideal sources at the same
-# voltages. The difference is the bias noise, which all starvers share.
-ring_noise_deck() {
-  local output
-  cat <<EOF
-* ring stage noise at the switching bias point
-$(plain_models)
-vdd vdd 0 {vdd}
-vctrl vctrl 0 dc $vsel ac 1
-xvco vctrl 0 0 0 0 0 vdd ring vdd 0 vco
-vbn gn 0 0
-vbp gp 0 0
-xfall vdd nf xvco.vbp xvco.vbn 0 vdd 0 vco_stage
-xrise 0 nr xvco.vbp xvco.vbn 0 vdd 0 vco_stage
-xfall_dev vdd nfd gp gn 0 vdd 0 vco_stage
-xrise_dev 0 nrd gp gn 0 vdd 0 vco_stage
-vnf nf 0 {vdd/2}
-vnr nr 0 {vdd/2}
-vnfd nfd 0 {vdd/2}
-vnrd nrd 0 {vdd/2}
-hnf sf 0 vnf 1
-hnr sr 0 vnr 1
-hnfd sfd 0 vnfd 1
-hnrd srd 0 vnrd 1
-.control
-op
-let stage = abs(i(vnf))
-echo "param stage_current \$&stage"
-alter vbn dc = v(xvco.vbn)
-alter vbp dc = v(xvco.vbp)
-EOF
-  for output in sf sr sfd srd; do
-    cat <<EOF
-noise v($output) vctrl dec 1 1e5 1e9
-setplot previous
-echo "noise $output \$&onoise_spectrum"
-EOF
-  done
-  printf '%s\n' .endc .end
-}
-ring_noise_deck > ring_noise.sp
+pole_deck > pole.sp
 
 # Divider and retimer at N = 24 on the ring at the chosen band. swap flips
 # on the falling edge of (pha OR phb), as in the loop, so the pairs alternate.
@@ -569,12 +580,8 @@ EOF
 }
 divider_deck > divider.sp
 
-spice_parallel kick.sp divider.sp
-spice_parallel pump_a.sp pump_b.sp
-spice_parallel trim.sp filter.sp
-spice_parallel noise.sp ring_noise.sp
-measured kick.sp divider.sp pump_a.sp pump_b.sp trim.sp filter.sp noise.sp ring_noise.sp
-params_cpu=$(printf '%.0f' "$cpu")
+spice_parallel pole.sp pump.sp
+measured pole.sp pump.sp
 
 # rising crossings of column $1 of a wrdata file
 edges() {
@@ -603,6 +610,75 @@ spectrum() {
     || { echo "no noise spectrum $1 in $2" >&2; exit 1; }
   awk '{ for (i = 1; i <= NF; i++) printf "%.6g ", $i * $i; print "" }' <<< "$line"
 }
+
+# pole and the held ring's period, from the phase of each ring (edge count
+# and the fraction of the period in progress) sampled every 0.1 ns
+edges 2 pole.txt > held.edges
+edges 4 pole.txt > stepped.edges
+read -r tuning_pole ring_period_kick step_gain < <(awk -v start="$pole_start" -v fit="$pole_fit" -v stop="$pole_stop" -v dv="$pole_step" '
+  FILENAME == "held.edges" { h[++nh] = $1; next }
+  { s[++ns] = $1 }
+  function phase(e, n, t,   j) {
+    for (j = 1; j < n && e[j + 1] <= t; j++);
+    if (j >= n || e[j] > t) return -1e9
+    return j + (t - e[j]) / (e[j + 1] - e[j])
+  }
+  END {
+    for (t = start - 4e-9; t <= start + 1e-12; t += 1e-10) { before += phase(s, ns, t) - phase(h, nh, t); nb++ }
+    before /= nb
+    for (t = start + fit; t <= stop - 1e-9; t += 1e-10) {
+      d = phase(s, ns, t) - phase(h, nh, t) - before
+      n++; sx += t; sy += d; sxx += t * t; sxy += t * d
+    }
+    slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+    delay = (sx * slope - sy) / (n * slope) - start
+    for (j = 1; j <= nh && h[j] < 8e-9; j++);
+    if (slope <= 0 || delay <= 0 || delay > fit / 2.5 || nh - j < 20) {
+      printf "tuning step gives %.4g Hz and a delay of %.4g s\n", slope, delay > "/dev/stderr"; exit 1
+    }
+    printf "%.5g %.9g %.5g\n", 1 / (6.283185307 * delay), (h[nh] - h[j]) / (nh - j), slope / dv
+  }' held.edges stepped.edges)
+[[ -n ${step_gain:-} ]] || { echo "no tuning pole from pole.txt" >&2; exit 1; }
+
+# Impulse sensitivity: charge kicks on one stage node, placed on the held
+# ring's measured period so that they step through its cycle, each read from
+# the shift of node b's edges two periods on. A period off by e walks the
+# kicks by kick_count * kick_spacing * e of a cycle, so the coverage of the
+# cycle is checked on the kicked ring's own edges afterwards.
+kicks=$root/build/readout/kicks
+kick_deck() {
+  local wave
+  wave=$(awk -v q="$kick_charge" -v w=10e-12 '
+    BEGIN { printf "0 0" } { printf " %.6e 0 %.6e %.6e %.6e 0", $1 - w, $1, q / w, $1 + w }' kicks.txt)
+  cat <<EOF
+* ring impulse sensitivity from charge kicks on node a
+$(models)
+vctrl vctrl 0 $vsel
+$(ring_circuit)
+ikick 0 xvco.a pwl($wave)
+.control
+$(band_code "$band")
+save v(xvco.a) v(xvco.b)
+tran $(calc "$ring_period_kick / 75") $(calc "8e-9 + ($kick_count * $kick_spacing + 4) * $ring_period_kick")
+wrdata kick.txt v(xvco.a) v(xvco.b)
+.endc
+.end
+EOF
+}
+if ((noise_run)); then
+  [ -x "$kicks" ] || { echo "missing $kicks: run make all first" >&2; exit 1; }
+  "$kicks" place --start 8e-9 --period "$ring_period_kick" --count "$kick_count" --spacing "$kick_spacing" > kicks.txt
+  kick_deck > kick.sp
+  spice_parallel divider.sp kick.sp
+  measured divider.sp kick.sp
+  spice_parallel units.sp noise.sp
+  measured units.sp noise.sp
+else
+  spice_parallel divider.sp units.sp
+  measured divider.sp units.sp
+fi
+spice_parallel trim.sp filter.sp
+measured trim.sp filter.sp
 
 # divider and retimer figures, from each divider edge: the last ring edge
 # before it, the first pha and phb edges after it
@@ -636,133 +712,209 @@ e1_error=$(calc "($skew0 + $skew1) / 2")
 f_loaded=$(calc "1 / $ring_period")
 table_error=$(calc "($f_loaded / $target - 1) * 100")
 
-# ring phase noise from the kicks and the stage noise. h is the edge shift per
+# Ring phase noise from the kicks and the stage noise. h is the edge shift per
 # unit charge. Starver noise counts on the edges its side drives: the nfet
 # side while node a falls, the pfet side while it rises. Device noise is
-# independent in the three stages, bias noise common to all of them.
-edges 4 kick.txt > kick_b.edges
-awk -v q="$kick_charge" -v c=2 '
-  FILENAME == "kicks.txt" { kick[++nk] = $1; next }
-  FILENAME == "kick_b.edges" { e[++ne] = $1; next }
-  { t[++ns] = $1; v[ns] = $c }
-  END {
-    for (k = 1; k <= nk; k++) {
-      for (j = 1; j < ne && e[j + 1] < kick[k]; j++);
-      if (j + 4 > ne) { print "kick " k " has no edges after it" > "/dev/stderr"; exit 1 }
-      period = (e[j + 4] - e[j + 2]) / 2
-      shift = (e[j + 2] - e[j]) - 2 * period
-      s = slope(kick[k] - 30e-12, kick[k] - 10e-12)
-      printf "%.5f %.6g %.6g\n", (kick[k] - e[j]) / period, shift / q, s
+# independent in the three stages and on the two sides, so it adds in power.
+# Bias noise is common to every starver; the stage currents are weighted by
+# their windowed h into one output (mix), so that parts shared by the two
+# sides add in amplitude and the rest in power, and that output is referred
+# to Vctrl and through the tuning table's Kv, not through h itself.
+if ((noise_run)); then
+  edges 4 kick.txt > kick_b.edges
+  "$kicks" cover --kicks kicks.txt --edges kick_b.edges > coverage.txt \
+    || { cat coverage.txt >&2; echo "the kicks do not cover the ring's cycle" >&2; exit 1; }
+  kick_coverage=$(figure kick_coverage coverage.txt)
+  awk -v q="$kick_charge" -v c=2 '
+    FILENAME == "kicks.txt" { kick[++nk] = $1; next }
+    FILENAME == "kick_b.edges" { e[++ne] = $1; next }
+    { t[++ns] = $1; v[ns] = $c }
+    END {
+      for (k = 1; k <= nk; k++) {
+        for (j = 1; j < ne && e[j + 1] < kick[k]; j++);
+        if (j + 4 > ne) { print "kick " k " has no edges after it" > "/dev/stderr"; exit 1 }
+        period = (e[j + 4] - e[j + 2]) / 2
+        shift = (e[j + 2] - e[j]) - 2 * period
+        s = slope(kick[k] - 30e-12, kick[k] - 10e-12)
+        printf "%.5f %.6g %.6g\n", (kick[k] - e[j]) / period, shift / q, s
+      }
     }
-  }
-  function at(x,   i) { for (i = 2; i < ns && t[i] < x; i++); return v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1]) }
-  function slope(x1, x2) { return (at(x2) - at(x1)) / (x2 - x1) }
-  ' kicks.txt kick_b.edges kick.txt > isf.txt
+    function at(x,   i) { for (i = 2; i < ns && t[i] < x; i++); return v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1]) }
+    function slope(x1, x2) { return (at(x2) - at(x1)) / (x2 - x1) }
+    ' kicks.txt kick_b.edges kick.txt > isf.txt
+  read -r dcn rmsn dcp rmsp < <(awk '
+    { h[++n] = $2; s[n] = $3; if ($3 > smax) smax = $3; if (-$3 > smax) smax = -$3 }
+    END {
+      for (k = 1; k <= n; k++) {
+        if (s[k] < -0.2 * smax) { dcn += h[k] / n; rmsn += h[k] * h[k] / n; fall++ }
+        if (s[k] > 0.2 * smax) { dcp += h[k] / n; rmsp += h[k] * h[k] / n; rise++ }
+      }
+      if (fall < 3 || rise < 3) { printf "%d falling and %d rising kicks in isf.txt\n", fall, rise > "/dev/stderr"; exit 1 }
+      printf "%.6g %.6g %.6g %.6g\n", dcn, rmsn, dcp, rmsp
+    }' isf.txt)
+  [[ -n ${rmsp:-} ]] || { echo "no impulse sensitivity from isf.txt" >&2; exit 1; }
+fi
 
-# A renamed ring node would leave the replica floating without an error
-stage_current=$(values stage_current 1 ring_noise.log positive)
-awk -v i="$stage_current" 'BEGIN { exit !(i > 1e-5) }' \
-  || { echo "the replica stage carries $stage_current A: is it on the ring's bias?" >&2; exit 1; }
-spectrum sf ring_noise.log > ring_fall.noise
-spectrum sr ring_noise.log > ring_rise.noise
-spectrum sfd ring_noise.log > ring_fall_dev.noise
-spectrum srd ring_noise.log > ring_rise_dev.noise
-ring_pn=$(awk -v f0="$target" -v offsets="$offsets" '
-  FILENAME == "isf.txt" { x[++n] = $1; h[n] = $2; s[n] = $3; if (abs($3) > smax) smax = abs($3); next }
-  { for (i = 1; i <= 5; i++) spec[FILENAME, i] = $i }
-  END {
-    for (k = 1; k <= n; k++) {
-      if (s[k] < -0.2 * smax) { dcn += h[k] / n; rmsn += h[k] * h[k] / n }
-      if (s[k] > 0.2 * smax) { dcp += h[k] / n; rmsp += h[k] * h[k] / n }
-    }
-    wn = floor_of("ring_fall_dev.noise"); wp = floor_of("ring_rise_dev.noise")
-    m = split(offsets, off, " ")
-    for (i = 1; i <= m; i++) {
-      p = int(log(off[i]) / log(10) + 0.5) - 4
-      fln = spec["ring_fall_dev.noise", p] - wn; flp = spec["ring_rise_dev.noise", p] - wp
-      bn = spec["ring_fall.noise", p] - spec["ring_fall_dev.noise", p]; if (bn < 0) bn = 0
-      bp = spec["ring_rise.noise", p] - spec["ring_rise_dev.noise", p]; if (bp < 0) bp = 0
-      device = 3 * (dcn * dcn * fln + rmsn * wn + dcp * dcp * flp + rmsp * wp)
-      bias = 9 * (abs(dcn) * sqrt(bn) + abs(dcp) * sqrt(bp)) ^ 2
-      sphi = (f0 / off[i]) ^ 2 * (device + bias)
-      printf "%s %.2f ", off[i], 10 * log(sphi / 2) / log(10)
-    }
-  }
-  function abs(a) { return a < 0 ? -a : a }
-  function floor_of(name,   i, lo) { lo = spec[name, 1]; for (i = 2; i <= 5; i++) if (spec[name, i] < lo) lo = spec[name, i]; return lo }
-  ' isf.txt ring_fall.noise ring_rise.noise ring_fall_dev.noise ring_rise_dev.noise)
+# Ring noise sources: a stage with its switch on and its output held at
+# mid-supply, on the parked ring's own bias and on ideal sources at the same
+# voltages. v(sf) is minus the nfet side's current, v(sr) the pfet side's.
+ring_noise_deck() {
+  local output
+  cat <<EOF
+* ring stage noise at the switching bias point
+$(plain_models)
+vdd vdd 0 {vdd}
+vctrl vctrl 0 dc $vsel ac 1
+xvco vctrl 0 0 0 0 0 vdd ring vdd 0 vco
+vbn gn 0 0
+vbp gp 0 0
+xfall vdd nf xvco.vbp xvco.vbn 0 vdd 0 vco_stage
+xrise 0 nr xvco.vbp xvco.vbn 0 vdd 0 vco_stage
+xfall_dev vdd nfd gp gn 0 vdd 0 vco_stage
+xrise_dev 0 nrd gp gn 0 vdd 0 vco_stage
+vnf nf 0 {vdd/2}
+vnr nr 0 {vdd/2}
+vnfd nfd 0 {vdd/2}
+vnrd nrd 0 {vdd/2}
+hnf sf 0 vnf 1
+hnr sr 0 vnr 1
+hnfd sfd 0 vnfd 1
+hnrd srd 0 vnrd 1
+* sensitivity-weighted sum of the two sides
+emix_fall mix mix_rise sf 0 $dcn
+emix_rise mix_rise 0 sr 0 $dcp
+.control
+op
+let stage = abs(i(vnf))
+echo "param stage_current \$&stage"
+alter vbn dc = v(xvco.vbn)
+alter vbp dc = v(xvco.vbp)
+EOF
+  for output in sf sr sfd srd; do
+    cat <<EOF
+noise v($output) vctrl dec 1 1e5 1e9
+setplot previous
+echo "noise $output \$&onoise_spectrum"
+EOF
+  done
+  cat <<EOF
+noise v(mix) vctrl dec 1 1e5 1e9
+setplot previous
+echo "noise mix \$&onoise_spectrum"
+echo "noise mix_input \$&inoise_spectrum"
+.endc
+.end
+EOF
+}
 
-# pump, bias and op-amp noise at the summing node. Each unit is on for about
-# the detector overlap in a reference period (duty d). Averaged over the
-# period, white noise scales with d and slow noise with d squared. Bias noise
-# is slow and common to the sixteen units.
-overlap_a=$(values detector_overlap 1 pump_a.log positive)
-overlap_b=$(values detector_overlap 1 pump_b.log positive)
-overlap=$(calc "($overlap_a + $overlap_b) / 2")
-spectrum nup noise.log > pump_up.noise
-spectrum ndn noise.log > pump_dn.noise
-spectrum nupd noise.log > pump_up_dev.noise
-spectrum ndnd noise.log > pump_dn_dev.noise
-spectrum opamp noise.log > opamp.noise
-read -r pump_noise bias_noise < <(awk -v d="$(calc "$overlap * $fref")" '
-  { for (i = 1; i <= 5; i++) spec[FILENAME, i] = $i }
-  END {
-    wu = floor_of("pump_up_dev.noise"); wd = floor_of("pump_dn_dev.noise")
-    for (p = 1; p <= 3; p++) {
-      pump = 16 * (d * (wu + wd) + d * d * (spec["pump_up_dev.noise", p] - wu + spec["pump_dn_dev.noise", p] - wd))
-      bu = spec["pump_up.noise", p] - spec["pump_up_dev.noise", p]; if (bu < 0) bu = 0
-      bd = spec["pump_dn.noise", p] - spec["pump_dn_dev.noise", p]; if (bd < 0) bd = 0
-      pumps = pumps sprintf("%.4g,", pump)
-      biases = biases sprintf("%.4g,", 256 * d * d * (bu + bd))
+if ((noise_run)); then
+  ring_noise_deck > ring_noise.sp
+  spice ring_noise.sp
+  measured ring_noise.sp
+
+  # A renamed ring node would leave the replica floating without an error
+  stage_current=$(values stage_current 1 ring_noise.log positive)
+  awk -v i="$stage_current" 'BEGIN { exit !(i > 1e-5) }' \
+    || { echo "the replica stage carries $stage_current A: is it on the ring's bias?" >&2; exit 1; }
+  spectrum sfd ring_noise.log > ring_fall_dev.noise
+  spectrum srd ring_noise.log > ring_rise_dev.noise
+  spectrum mix ring_noise.log > ring_mix.noise
+  spectrum mix_input ring_noise.log > ring_mix_input.noise
+
+  # one line an offset: offset, total, device and bias parts (dBc/Hz), and the
+  # Kv that h implies
+  awk -v f0="$target" -v kv="$kv" -v offsets="$offsets" -v dcn="$dcn" -v rmsn="$rmsn" -v dcp="$dcp" -v rmsp="$rmsp" '
+    { for (i = 1; i <= 5; i++) spec[FILENAME, i] = $i }
+    END {
+      wn = floor_of("ring_fall_dev.noise"); wp = floor_of("ring_rise_dev.noise")
+      m = split(offsets, off, " ")
+      for (i = 1; i <= m; i++) {
+        p = int(log(off[i]) / log(10) + 0.5) - 4
+        fln = spec["ring_fall_dev.noise", p] - wn; flp = spec["ring_rise_dev.noise", p] - wp
+        device = (f0 / off[i]) ^ 2 * 3 * (dcn * dcn * fln + rmsn * wn + dcp * dcp * flp + rmsp * wp)
+        mix = spec["ring_mix.noise", p]
+        shared = mix - dcn * dcn * spec["ring_fall_dev.noise", p] - dcp * dcp * spec["ring_rise_dev.noise", p]
+        if (shared < 0) shared = 0
+        gain2 = mix / spec["ring_mix_input.noise", p]
+        bias = kv * kv * shared / gain2 / off[i] ^ 2
+        printf "%s %.2f %.2f %.2f %.6g\n", off[i], db(device + bias), db(device), db(bias), 3 * f0 * sqrt(gain2)
+      }
     }
-    print pumps, biases
-  }
-  function floor_of(name,   i, lo) { lo = spec[name, 1]; for (i = 2; i <= 5; i++) if (spec[name, i] < lo) lo = spec[name, i]; return lo }
-  ' pump_up.noise pump_dn.noise pump_up_dev.noise pump_dn_dev.noise)
-read -r -a opamp_noise < opamp.noise
+    function db(sphi) { return sphi > 0 ? 10 * log(sphi / 2) / log(10) : -400 }
+    function floor_of(name,   i, lo) { lo = spec[name, 1]; for (i = 2; i <= 5; i++) if (spec[name, i] < lo) lo = spec[name, i]; return lo }
+    ' ring_fall_dev.noise ring_rise_dev.noise ring_mix.noise ring_mix_input.noise > ring_pn.txt
+  [ "$(wc -l < ring_pn.txt)" = 3 ] || { echo "ring phase noise incomplete: ring_pn.txt" >&2; exit 1; }
+  kv_isf=$(awk '$1 == 1e6 { print $5 }' ring_pn.txt)
+
+  # pump, bias and op-amp noise at the summing node. Each unit is on for about
+  # the detector overlap in a reference period (duty d). Averaged over the
+  # period, white noise scales with d and slow noise with d squared. Bias
+  # noise is slow and common to the sixteen units.
+  overlap=$(values detector_overlap 1 pump.log positive)
+  spectrum nup noise.log > pump_up.noise
+  spectrum ndn noise.log > pump_dn.noise
+  spectrum nupd noise.log > pump_up_dev.noise
+  spectrum ndnd noise.log > pump_dn_dev.noise
+  spectrum opamp noise.log > opamp.noise
+  read -r pump_noise bias_noise < <(awk -v d="$(calc "$overlap * $fref")" '
+    { for (i = 1; i <= 5; i++) spec[FILENAME, i] = $i }
+    END {
+      wu = floor_of("pump_up_dev.noise"); wd = floor_of("pump_dn_dev.noise")
+      for (p = 1; p <= 3; p++) {
+        pump = 16 * (d * (wu + wd) + d * d * (spec["pump_up_dev.noise", p] - wu + spec["pump_dn_dev.noise", p] - wd))
+        bu = spec["pump_up.noise", p] - spec["pump_up_dev.noise", p]; if (bu < 0) bu = 0
+        bd = spec["pump_dn.noise", p] - spec["pump_dn_dev.noise", p]; if (bd < 0) bd = 0
+        pumps = pumps sprintf("%.4g,", pump)
+        biases = biases sprintf("%.4g,", 256 * d * d * (bu + bd))
+      }
+      print pumps, biases
+    }
+    function floor_of(name,   i, lo) { lo = spec[name, 1]; for (i = 2; i <= 5; i++) if (spec[name, i] < lo) lo = spec[name, i]; return lo }
+    ' pump_up.noise pump_dn.noise pump_up_dev.noise pump_dn_dev.noise)
+  read -r -a opamp_noise < opamp.noise
+fi
+params_cpu=$(printf '%.0f' "$cpu")
 
 # parameter file, from values checked first so that a failed one stops the bench
-unit_up=$(values unit_up 8 pump_a.log positive)
-unit_up_b=$(values unit_up 8 pump_b.log positive)
-unit_dn=$(values unit_dn 8 pump_a.log positive)
-unit_dn_b=$(values unit_dn 8 pump_b.log positive)
+overlap=$(values detector_overlap 1 pump.log positive)
+unit_up=$(values unit_up 16 units.log positive)
+unit_dn=$(values unit_dn 16 units.log positive)
 unit_trim=$(values unit_trim 32 trim.log positive)
-charge_a=$(values pump_offset_charge 1 pump_a.log)
-charge_b=$(values pump_offset_charge 1 pump_b.log)
-offset_charge=$(calc "$charge_a + $charge_b")
-charge_lead=$(values charge_lead 1 pump_a.log)
-charge_lag=$(values charge_lag 1 pump_a.log)
+offset_charge=$(values pump_offset_charge 1 pump.log)
+charge_lead=$(values charge_lead 1 pump.log)
+charge_lag=$(values charge_lag 1 pump.log)
 charge_gain=$(awk -v lead="$charge_lead" -v lag="$charge_lag" -v offset="$gain_offset" -v up="$unit_up" -v dn="$unit_dn" '
   BEGIN { n = split(up, u, " "); split(dn, d, " "); for (i = 1; i <= n; i++) current += (u[i] + d[i]) / 2
           printf "%.5g", (lead - lag) / (2 * offset * current) }')
 awk -v g="$charge_gain" 'BEGIN { exit !(g > 0.3 && g < 1.5) }' \
-  || { echo "pump charge gain $charge_gain from pump_a.log is outside 0.3 to 1.5" >&2; exit 1; }
+  || { echo "pump charge gain $charge_gain from pump.log is outside 0.3 to 1.5" >&2; exit 1; }
 filter_values=()
 for name in r1 c1 c2 r3 c3 opamp_gbw opamp_slew vctrl_min vctrl_max; do
   value=$(values "$name" 1 filter.log positive)
   filter_values+=("$name $value")
 done
-vr=$(values vr 1 pump_a.log positive)
+vr=$(values vr 1 pump.log positive)
 vr_low=$(values vr_low 1 trim.log positive)
 vr_high=$(values vr_high 1 trim.log positive)
-read -r -a pn <<< "$ring_pn"
-((${#pn[@]} == 6)) || { echo "ring phase noise incomplete: $ring_pn" >&2; exit 1; }
 {
-  echo "# MIKAL model parameters, $corner, seed $seed"
+  echo "# MIKAL model parameters, $corner, seed ${seed:-none}"
   echo "corner $corner"
   echo "temp $temp"
   echo "vdd $vdd"
-  echo "seed $seed"
+  echo "seed ${seed:-0}"
   echo "fref $fref"
   echo "ring_vctrl $vctrl_points"
   awk 'NR == 1 || $1 != b { if (NR > 1) print line; b = $1; line = "ring_band " $1 } { line = line " " $3 } END { print line }' tune.txt
-  for i in 0 2 4; do echo "ring_pn ${pn[i]} ${pn[i + 1]}"; done
+  if ((noise_run)); then
+    awk '{ print "ring_pn", $1, $2 }' ring_pn.txt
+  fi
+  echo "tuning_pole $tuning_pole"
   echo "div_delay $div_delay"
   echo "retimer_latency $latency"
   echo "path_skew $path_skew"
   echo "detector_overlap $overlap"
-  echo "unit_up $unit_up $unit_up_b"
-  echo "unit_dn $unit_dn $unit_dn_b"
+  echo "unit_up $unit_up"
+  echo "unit_dn $unit_dn"
   echo "unit_trim $unit_trim"
   echo "trim_measured 16"
   echo "pump_offset_charge $offset_charge"
@@ -771,24 +923,33 @@ read -r -a pn <<< "$ring_pn"
   echo "vr $vr"
   echo "vr_low $vr_low"
   echo "vr_high $vr_high"
-  i=0
-  for offset in $offsets; do
-    echo "pump_noise $offset $(cut -d, -f$((i + 1)) <<< "$pump_noise")"
-    echo "opamp_noise $offset ${opamp_noise[i]}"
-    echo "bias_noise $offset $(cut -d, -f$((i + 1)) <<< "$bias_noise")"
-    i=$((i + 1))
-  done
-  echo "ref_pn $ref_pn"
+  if ((noise_run)); then
+    i=0
+    for offset in $offsets; do
+      echo "pump_noise $offset $(cut -d, -f$((i + 1)) <<< "$pump_noise")"
+      echo "opamp_noise $offset ${opamp_noise[i]}"
+      echo "bias_noise $offset $(cut -d, -f$((i + 1)) <<< "$bias_noise")"
+      i=$((i + 1))
+    done
+    echo "ref_pn $ref_pn"
+  fi
   echo "cpu_seconds $params_cpu"
 } > params.txt
 
 # figures: every single-number parameter, and a few derived ones
 awk 'NF == 2 && $1 !~ /^#/ && $1 != "corner" && $1 != "seed" { print $1 " = " $2 }' params.txt
-awk '$1 == "ring_pn" { printf "ring_pn_%s_dbc = %s\n", $2, $3 }
-  $1 ~ /_noise$/ { printf "%s_%s = %s\n", $1, $2, $3 }' params.txt
+awk '$1 ~ /_noise$/ { printf "%s_%s = %s\n", $1, $2, $3 }' params.txt
+if ((noise_run)); then
+  awk '{ printf "ring_pn_%s_dbc = %s\nring_pn_device_%s_dbc = %s\nring_pn_bias_%s_dbc = %s\n", $1, $2, $1, $3, $1, $4 }' ring_pn.txt
+  echo "kick_coverage = $kick_coverage"
+  echo "kick_period_ps = $(calc "$ring_period_kick * 1e12")"
+  echo "kv_isf_mhz_per_v = $(calc "$kv_isf / 1e6")"
+fi
 echo "band = $band"
 echo "vctrl_v = $vsel"
 echo "kv_mhz_per_v = $(calc "$kv / 1e6")"
+echo "kv_step_mhz_per_v = $(calc "$step_gain / 1e6")"
+echo "tuning_pole_mhz = $(calc "$tuning_pole / 1e6")"
 echo "path_skew_ps = $(calc "$path_skew * 1e12")"
 echo "e1_error_ps = $(calc "$e1_error * 1e12")"
 echo "div_delay_ps = $(calc "$div_delay * 1e12")"

@@ -55,6 +55,28 @@ void filter_step(mikal::Params params) {
     check(worst < 1e-3, "filter step", format("worst relative error %.3g against the closed form", worst));
 }
 
+// On the ramp that a current step leaves, the voltage the ring follows lags
+// vctrl by 1/(2 pi fp) of the tuning pole fp.
+void tuning_pole(mikal::Params params) {
+    params.opamp_gbw = 1e12;
+    params.opamp_slew = 1e15;
+    params.r3 = 1e-3;
+    params.vctrl_min = -100.0;
+    params.vctrl_max = 100.0;
+    params.tuning_pole = 20e6;
+    mikal::LoopFilter filter(params);
+    filter.start(0.0, params.vr);
+    filter.set_current(0.0, 20e-6);
+
+    const double lag = 1.0 / (6.283185307179586 * params.tuning_pole);
+    const double t = 400e-9;
+    filter.next_change(t);
+    const double expected = filter.vctrl(t - lag);
+    const double error = std::fabs(filter.tuned(t) - expected) / std::fabs(filter.vctrl(t) - params.vr);
+    check(error < 1e-3, "tuning pole lag",
+          format("tuned %.6f V against vctrl %.6f V one pole time constant earlier", filter.tuned(t), expected));
+}
+
 // The exact update against a fine fourth-order Runge-Kutta run of the circuit
 // equations, with a train of current pulses through the full filter.
 void filter_pulses(mikal::Params params) {
@@ -266,6 +288,7 @@ int main(int argc, char** argv) {
     try {
         const mikal::Params params = mikal::read_params(path);
         filter_step(params);
+        tuning_pole(params);
         filter_pulses(params);
         filter_limits(params);
         ring_phase(params);

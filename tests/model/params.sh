@@ -26,6 +26,20 @@ refuse bad_duplicate.txt vr
 refuse bad_unknown.txt vr_middle
 refuse bad_band_twice.txt ring_band
 refuse bad_unit_count.txt unit_dn
+refuse bad_pole.txt tuning_pole
+refuse bad_no_pole.txt tuning_pole
+refuse bad_noise_partial.txt pump_noise
+
+# without noise keys the file reads, and the noise case stops
+if "$model" --params "$cases/params_tt_quiet.txt" --out "$work" noise > "$work/quiet.out" 2> "$work/quiet.err"; then
+    echo "FAIL noise case ran without noise keys"
+    failures=$((failures + 1))
+elif grep -q "holds no noise figures" "$work/quiet.err"; then
+    echo "pass noise case refused without noise keys"
+else
+    echo "FAIL noise case without noise keys: $(head -1 "$work/quiet.err")"
+    failures=$((failures + 1))
+fi
 
 # a file that is not there, and a case that does not exist
 if "$model" --params "$cases/no_such_file.txt" step > /dev/null 2>&1; then

@@ -134,12 +134,14 @@ expect slow_opamp_pump jitter_pump_ps "$(closed "print sqrt(1e-20 * 1e3 ^ 2 * 1e
 expect slow_opamp_opamp jitter_opamp_ps "$(closed "print sqrt(2.5e-15 * 1e8 ^ 2 * $rolled) / w0 * 1e12")" 0.01 0 "$out"
 expect slow_opamp_ring jitter_ring_ps "$ring" 0.01 0 "$out"
 
-# A first-order loop of 2 MHz with one extra pole at 2 MHz (op-amp or post
-# filter) crosses unity at 0.786 of it with 51.83 degrees of margin, and with
-# a delay of 1/(8 fc) instead it keeps 2 MHz and 45 degrees.
+# A first-order loop of 2 MHz with one extra pole at 2 MHz (op-amp, post
+# filter or the ring's tuning path) crosses unity at 0.786 of it with 51.83
+# degrees of margin, and with a delay of 1/(8 fc) instead it keeps 2 MHz and
+# 45 degrees.
 first_order() {
     sed -e "s/^icp .*/icp $(closed 'printf "%.9g", 2e6 * 2 * pi * n / (1e3 * 1e8)')/" \
         -e "s/^opamp_gbw .*/opamp_gbw $1/" -e "s/^r3 .*/r3 $2/" -e "s/^c3 .*/c3 $3/" -e "s/^delay .*/delay $4/" \
+        -e "s/^tuning_pole .*/tuning_pole ${5:-1e15}/" \
         "$cases_dir/loop_narrow.txt" > "$work/loop_first_order.txt"
     run "$budget" --loop "$work/loop_first_order.txt" --params "$cases_dir/params_narrow.txt" --residue "$work/tone.txt"
 }
@@ -150,6 +152,9 @@ expect opamp_pole_margin phase_margin_deg 51.83 0 0.05 "$out"
 out=$(first_order 1e15 1e3 "$(closed 'printf "%.9g", 1 / (2 * pi * 1e3 * 2e6)')" 0)
 expect post_pole_unity_gain unity_gain_hz "$crossing" 0.005 0 "$out"
 expect post_pole_margin phase_margin_deg 51.83 0 0.05 "$out"
+out=$(first_order 1e15 1e-6 1e-18 0 2e6)
+expect tuning_pole_unity_gain unity_gain_hz "$crossing" 0.005 0 "$out"
+expect tuning_pole_margin phase_margin_deg 51.83 0 0.05 "$out"
 out=$(first_order 1e15 1e-6 1e-18 62.5e-9)
 expect delay_unity_gain unity_gain_hz 2e6 0.005 0 "$out"
 expect delay_margin phase_margin_deg 45 0 0.05 "$out"
@@ -222,6 +227,8 @@ reject missing_params "$budget" --loop "$loop" --params "$work/none.txt" --resid
 reject missing_residue "$budget" --loop "$loop" --params "$params" --residue "$work/none.txt"
 reject no_residue_option "$budget" --loop "$loop" --params "$params"
 bad loop_missing_delay loop '/^delay/d'
+bad loop_missing_pole loop '/^tuning_pole/d'
+bad loop_zero_pole loop 's/^tuning_pole .*/tuning_pole 0/'
 bad loop_garbled_icp loop 's/^icp .*/icp 1e-6x/'
 bad loop_two_numbers loop 's/^icp .*/icp 1e-6 2e-6/'
 bad loop_unknown_key loop '$a\gain 3'
