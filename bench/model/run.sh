@@ -516,12 +516,13 @@ period=$(calc "1 / $target")
 # to a line that crosses zero one tuning delay after the step, and the pole
 # is taken as 1/(2 pi delay), which gives the loop the same phase well below
 # it. The step first slows the ring for about 2 ns (it couples into the bias
-# nodes), and that dip counts in the delay. Both rings drift alike after park,
-# so the difference leaves the drift out. The held ring's mean period places
-# the kicks below.
+# nodes), and that dip counts in the delay. In a mismatch sample the two rings
+# differ, so the line that the difference follows before the step is taken
+# out first. Both rings drift alike after park, so the difference leaves the
+# drift out too. The held ring's mean period places the kicks below.
 pole_step=0.03
-pole_start=12e-9
-pole_stop=60e-9
+pole_start=16e-9
+pole_stop=64e-9
 pole_fit=25e-9
 pole_deck() {
   cat <<EOF
@@ -624,10 +625,14 @@ read -r tuning_pole ring_period_kick step_gain < <(awk -v start="$pole_start" -v
     return j + (t - e[j]) / (e[j + 1] - e[j])
   }
   END {
-    for (t = start - 4e-9; t <= start + 1e-12; t += 1e-10) { before += phase(s, ns, t) - phase(h, nh, t); nb++ }
-    before /= nb
+    for (t = 5e-9; t <= start + 1e-12; t += 1e-10) {
+      d = phase(s, ns, t) - phase(h, nh, t)
+      nb++; bx += t; by += d; bxx += t * t; bxy += t * d
+    }
+    drift = (nb * bxy - bx * by) / (nb * bxx - bx * bx)
+    offset = (by - drift * bx) / nb
     for (t = start + fit; t <= stop - 1e-9; t += 1e-10) {
-      d = phase(s, ns, t) - phase(h, nh, t) - before
+      d = phase(s, ns, t) - phase(h, nh, t) - offset - drift * t
       n++; sx += t; sy += d; sxx += t * t; sxy += t * d
     }
     slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)

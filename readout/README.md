@@ -9,6 +9,7 @@ The readouts turn simulated waveforms and the model's records into the figures t
 | `jitter_integrate` | L(f) table | `jitter_ps` between two offsets |
 | `jitter_budget` | loop file, parameter file, residue record | `jitter_ps` and one `jitter_<source>_ps` a source |
 | `cycles` | transistor-loop waveforms | per-cycle phase error and charge |
+| `kicks` | a ring period, or kick times and ring edges | kick times on that period, or each kick's phase and `kick_coverage` |
 
 ## Spectrum
 
@@ -40,9 +41,9 @@ A flat -100 dBc/Hz from 100 kHz to 25 MHz at 1.2 GHz gives 9.36 ps.
 
 `jitter_budget` adds the output jitter of each source from 100 kHz to 25 MHz (`--f1`, `--f2`) as a root sum of squares. It states on stderr that the figure is an estimate from simulated sensitivities and device noise. The open loop is
 
-L(s) = (Icp/2π) Z(s) (2π Kv/s) / N e^(−s·delay),
+L(s) = (Icp/2π) Z(s) T(s) (2π Kv/s) / N e^(−s·delay),
 
-where Z is the feedback network (R1 in series with C1, all in parallel with C2), times the op-amp's closed-loop response GBW/(s + GBW), times the post filter 1/(1 + s R3 C3). Because the summing node is driven by a current, the op-amp runs at a noise gain of one, so its input noise reaches Vctrl through the same GBW/(s + GBW) and the post filter. The pump capacitance at the summing node is not counted.
+where Z is the feedback network (R1 in series with C1, all in parallel with C2), times the op-amp's closed-loop response GBW/(s + GBW), times the post filter 1/(1 + s R3 C3), and T(s) = 1/(1 + s/(2π fp)) is the ring's tuning pole fp. Every transfer below that passes through Kv carries T(s) too. Because the summing node is driven by a current, the op-amp runs at a noise gain of one, so its input noise reaches Vctrl through the same GBW/(s + GBW) and the post filter. The pump capacitance at the summing node is not counted.
 
 | Source | Parameter key | Transfer to output phase |
 |---|---|---|
@@ -71,13 +72,20 @@ The model writes the loop file at its settled point. It has the syntax of the pa
 | `r3`, `c3` | Ω, F | post filter |
 | `opamp_gbw` | Hz | op-amp gain-bandwidth with the filter as its load |
 | `delay` | s | divider and retimer delay in the loop |
+| `tuning_pole` | Hz | pole from Vctrl to the ring's frequency |
 
-The filter keys are also in the parameter file. When the two differ by more than 1% the tool says so on stderr and uses the loop file.
+The filter keys and `tuning_pole` are also in the parameter file. When the two differ by more than 1% the tool says so on stderr and uses the loop file.
 
 ### Parameter file
 
 `parameters.hpp` reads the model bench's `params.txt` with the contract's rules. A missing key, an unknown key, a key given twice (only `ring_band`, `ring_pn`, `pump_noise`, `opamp_noise` and `bias_noise` repeat) or a value that is not a number stops it with the file, line and key. It also checks the counts (16 unit currents each way, 32 trim points, one frequency a `ring_vctrl` point), bands 0 and 31 plus at least four others, and `ring_pn` and `pump_noise` points at 100 kHz, 1 MHz and 10 MHz.
 
+## Kick placement
+
+The model bench measures the ring's impulse sensitivity with charge kicks, each a fixed step later in the cycle than the last and several periods after it. `kicks place --start S --period P --count N --spacing M` prints kick k at S + (k M + (k + 0.5)/N) P. The period must be the ring's own, measured at the band and Vctrl of the kick deck, because an error e in it walks the phases by about N M e of a cycle, so 30 kicks four periods apart on a ring 1% slow pile up in a fifth of the cycle.
+
+`kicks cover --kicks FILE --edges FILE` takes each kick's phase after the ring edge before it, on the local period, and prints them with `kick_coverage`, one less the largest gap between neighbouring phases around the cycle. It exits non-zero below `--least` (0.9), so the bench stops when the kicks miss part of the cycle. Thirty evenly placed kicks cover 29/30.
+
 ## Tests
 
-`make readout-test` runs the known-answer tests in `tests/readout/` on synthetic records. The spectrum tests use Gaussian noise from a fixed seed. The budget tests use two made-up loops in `tests/cases/readout/`, one far narrower than 100 kHz and one far wider than 25 MHz with an ideal filter, where every share has a closed form. Further loops check the op-amp pole, the C2 pole, the post pole and the delay against closed forms or a direct sum.
+`make readout-test` runs the known-answer tests in `tests/readout/` on synthetic records. The spectrum tests use Gaussian noise from a fixed seed. The budget tests use two made-up loops in `tests/cases/readout/`, one far narrower than 100 kHz and one far wider than 25 MHz with an ideal filter, where every share has a closed form. Further loops check the op-amp pole, the C2 pole, the post pole, the tuning pole and the delay against closed forms or a direct sum. The kick tests place 30 kicks on a ring 1% slow against 1.1625 GHz: on its own period they cover 29/30 of the cycle, on the target period they cover under half and the tool refuses them.
