@@ -34,6 +34,12 @@ plain_models() {
   models | grep -v '^\.options'
 }
 
+# Decks with the bias and the op-amps skip the plain Newton start of the
+# operating point. In some mismatch samples its first iterations run an
+# expression of the kit's models out of range before gmin stepping finds the
+# point, and ngspice prints that as an error.
+op_start=".options noopiter"
+
 # A measure that fails prints a line and keeps going, so look for it
 measured() {
   local log
@@ -140,6 +146,7 @@ units_deck() {
   cat <<EOF
 * unit currents up and down, one ammeter a unit
 $(models)
+$op_start
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 vupa upa 0 {vdd}
@@ -192,6 +199,7 @@ pump_deck() {
   cat <<EOF
 * pump units, detector overlap, offset charge and charge gain into the loop filter
 $(models)
+$op_start
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vupb upb 0 0
@@ -278,6 +286,7 @@ trim_deck() {
   cat <<EOF
 * unit current against trim code, and the Vr taps
 $(models)
+$op_start
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 xmload_op ibop ibop 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -343,6 +352,7 @@ filter_deck() {
   cat <<EOF
 * filter parts, loaded op-amp GBW, slew rate and swing
 $(models)
+$op_start
 vdd vdd 0 {vdd}
 vvr vr 0 {vdd/2}
 xbias vdd 0 0 0 0 0 0 vdd vbn vbp ibop ibdump vbias_r vdd 0 bias
@@ -417,6 +427,7 @@ noise_deck() {
   cat <<EOF
 * pump, bias and op-amp noise
 $(plain_models)
+$op_start
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 vvr vr 0 dc {vdd/2} ac 1
