@@ -472,17 +472,17 @@ EOF
 }
 noise_deck > noise.sp
 
-# Run kinds. Row jitter is judged only at tt at its own temperature, so the
-# ring and pump noise decks run there alone; a mismatch sample serves row
-# frac_spur_gain alone, and the loop bench takes the parameters only.
+# Run kinds. A mismatch sample serves row frac_spur_gain alone, and the loop
+# bench takes the parameters only, so neither runs the ring and pump noise
+# decks. Sign-off judges row jitter on the run of each corner without a
+# sample, and the 105 C run at ss cannot be told from the ss run, so every run
+# without a sample keeps them.
 noise_run=0
-if ((params_only == 0)) && [ -z "$seed" ] && [ "$corner" = tt ] && awk -v t="$temp" 'BEGIN { exit !(t == 27) }'; then
+if ((params_only == 0)) && [ -z "$seed" ]; then
   noise_run=1
 fi
 if ((params_only == 0)) && [ -n "$seed" ]; then
   model_cases=(spur)
-elif ((noise_run == 0)); then
-  model_cases=(bandwidth spur)
 fi
 
 spice_parallel tune_low.sp tune_high.sp
