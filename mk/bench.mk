@@ -47,3 +47,8 @@ fitted-tables: all
 .PHONY: step-5ns
 step-5ns: all
 	signoff sim bench/blocks.toml step --corner $(CORNER)
+
+# the whole 0.9 us transistor loop, too long for CI: make loop-full CORNER=tt
+.PHONY: loop-full
+loop-full: all
+	signoff sim bench/blocks.toml loop_full --corner $(CORNER)

@@ -129,3 +129,17 @@ EOF
 .model settings adc_bridge(in_low=0.5 in_high=0.5)
 EOF
 }
+
+# Copy a plain deck into the run folder with its ".param NAME = value" lines set:
+# deck SOURCE NAME=VALUE ... A name that the deck lacks fails the bench.
+deck() {
+  local source=$1 copy pair name
+  copy=$(basename "$source")
+  shift
+  cp "$source" "$copy" || exit 1
+  for pair in "$@"; do
+    name=${pair%%=*}
+    grep -q "^\.param $name = " "$copy" || { echo "$source has no parameter $name" >&2; exit 1; }
+    sed -i "s|^\.param $name = .*|.param $name = ${pair#*=}|" "$copy"
+  done
+}
