@@ -4,7 +4,7 @@ CORNER ?= tt
 SIGNOFF_BENCHES := vco drift bias filter_ac model loop dac
 BLOCK_BENCHES := divider retimer pump opamp outbuf
 
-.PHONY: loop $(addprefix bench-,$(SIGNOFF_BENCHES) $(BLOCK_BENCHES))
+.PHONY: loop loop-test $(addprefix bench-,$(SIGNOFF_BENCHES) $(BLOCK_BENCHES))
 
 # main job: the transistor loop at tt
 loop: all
@@ -52,3 +52,8 @@ step-5ns: all
 .PHONY: loop-full
 loop-full: all
 	signoff sim bench/blocks.toml loop_full --corner $(CORNER)
+
+# the loop bench's deck copies
+test: loop-test
+loop-test: all
+	bash bench/loop/test.sh
