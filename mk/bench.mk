@@ -4,7 +4,7 @@ CORNER ?= tt
 SIGNOFF_BENCHES := vco drift bias filter_ac model loop dac
 BLOCK_BENCHES := divider retimer pump opamp outbuf
 
-.PHONY: loop $(addprefix bench-,$(SIGNOFF_BENCHES) $(BLOCK_BENCHES))
+.PHONY: loop loop-test $(addprefix bench-,$(SIGNOFF_BENCHES) $(BLOCK_BENCHES))
 
 # main job: the transistor loop at tt
 loop: all
@@ -47,3 +47,13 @@ fitted-tables: all
 .PHONY: step-5ns
 step-5ns: all
 	signoff sim bench/blocks.toml step --corner $(CORNER)
+
+# the whole 0.9 us transistor loop, too long for CI: make loop-full CORNER=tt
+.PHONY: loop-full
+loop-full: all
+	signoff sim bench/blocks.toml loop_full --corner $(CORNER)
+
+# the loop bench's deck copies
+test: loop-test
+loop-test: all
+	bash bench/loop/test.sh
