@@ -1,4 +1,5 @@
 MIKAL bias bench: trim sweep, Vr taps, op-amp currents, start-up
+.include $ROOT/ip/cp_dac.sp
 
 * supplies, ramped from zero for the start-up transient
 vbias vddb 0 dc {vdd} pwl(0 0 50u {vdd})
@@ -24,8 +25,10 @@ xmload_op ib_op_m ib_op_m 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 vm_dump ib_dump ib_dump_m 0
 xmload_dump ib_dump_m ib_dump_m 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* one unit with its sink on out and its source on dump, both held at VDD/2
-xunit vddd 0 0 vddd 0 vddd 0 vddd 0 vddd 0 out dump vbn vbp vddd 0 cp_unit
+* one unit with its sink on out and its source on dump, both held at VDD/2, on the DAC's
+* cascode levels
+xlevels vbn vbp vcn vcp vddd 0 cp_dac_levels
+xunit vddd 0 0 vddd 0 vddd 0 vddd 0 vddd 0 out dump vbn vbp vcn vcp vddd 0 cp_unit
 vout out 0 dc {vdd/2}
 vdump dump 0 dc {vdd/2}
 

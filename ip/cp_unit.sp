@@ -21,44 +21,52 @@ cw_pb pb vss 1f
 cw_y y vss 3f
 .ends cp_unit_aoi
 
-.subckt cp_unit upa upa_b dna dna_b upb upb_b dnb dnb_b sel sel_b mute out dump vbn vbp vdd vss
+.subckt cp_unit upa upa_b dna dna_b upb upb_b dnb dnb_b sel sel_b mute out dump vbn vbp vcn vcp vdd vss
 
 * path mux
-xsink_out upa_b sel_b upb_b sel gn_out vdd vss cp_unit_aoi wn=0.42 wp=1.26
-xsink_dump upa sel_b upb sel gn_dump vdd vss cp_unit_aoi wn=0.42 wp=1.26
-xsource_out dna sel_b dnb sel gp_out vdd vss cp_unit_aoi wn=1.26 wp=0.42
-xsource_dump dna_b sel_b dnb_b sel gp_dump vdd vss cp_unit_aoi wn=1.26 wp=0.42
+* Each switch closes faster than it opens, so the two legs overlap briefly and the current
+* source's drain never floats.
+xsink_out upa_b sel_b upb_b sel gn_out vdd vss cp_unit_aoi wn=0.84 wp=1.26
+xsink_dump upa sel_b upb sel gn_dump vdd vss cp_unit_aoi wn=0.84 wp=1.26
+xsource_out dna sel_b dnb sel gp_out vdd vss cp_unit_aoi wn=1.26 wp=1.26
+xsource_dump dna_b sel_b dnb_b sel gp_dump vdd vss cp_unit_aoi wn=1.26 wp=1.26
 
 * mute inverter
 xmmute_n mute_b mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
 xmmute_p mute_b mute vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static
 
 * sink
+* Each leg has its own cascode on vcn above its switch, so tn sits at vcn less one gate
+* voltage whichever leg conducts and the pulse leaves no charge on it that depends on icp.
 xrn sn vss vss sky130_fd_pr__res_high_po w=1 l=28 $ 9.5 kOhm, 0.2 V at 21 uA
-xmn tn vbn sn vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 4 um keeps 1% from 0.7 to 1.1 V at 3.5 uA
-xmsn_out xn gn_out tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 0.9 V of drive at Vr
-xmsn_dump yn gn_dump tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 0.9 V of drive at Vr
-xmen_out out mute_b xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mute opens the out leg
-xmen_dump dump vdd yn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matches the out leg
-xmmn_dump dump mute tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mute bypass to dump
-xmcn_out dump mute xn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds xn at Vr while muted
+xmn tn vbn sn vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 4 um for output resistance
+xmsn_out xn gn_out tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, under 10 mV on
+xmsn_dump yn gn_dump tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, under 10 mV on
+xmkn_out zn vcn xn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=0.35 for output resistance, narrow for little gate charge on vcn
+xmkn_dump dump vcn yn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the out leg
+xmen_out out mute_b zn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mute opens the out leg
+xmmn_dump yn mute tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mute bypass into the dump leg
+xmhn_out dump mute zn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds zn at Vr while muted
 
 * source
 xrp vdd sp vdd sky130_fd_pr__res_high_po w=1 l=28 $ 9.5 kOhm, 0.2 V at 21 uA
 xmp tp vbp sp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=4 ad=27.84 as=27.84 pd=194.32 ps=194.32 $ lvt and wide for headroom at 1.1 V out at ss
-xmsp_out xp gp_out tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, 0.9 V of drive at Vr
-xmsp_dump yp gp_dump tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, 0.9 V of drive at Vr
-xmep_out out mute xp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mute opens the out leg
-xmep_dump dump vss yp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches the out leg
-xmmp_dump dump mute_b tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mute bypass to dump
-xmcp_out dump mute_b xp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds xp at Vr while muted
+xmsp_out xp gp_out tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, under 30 mV on
+xmsp_dump yp gp_dump tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, under 30 mV on
+xmkp_out zp vcp xp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shortest lvt pfet, narrow for little gate charge on vcp
+xmkp_dump dump vcp yp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the out leg
+xmep_out out mute zp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mute opens the out leg
+xmmp_dump yp mute_b tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mute bypass into the dump leg
+xmhp_out dump mute_b zp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds zp at Vr while muted
 
 cw_tn tn vss 3f
 cw_tp tp vss 3f
 cw_xn xn vss 2f
 cw_yn yn vss 2f
+cw_zn zn vss 2f
 cw_xp xp vss 2f
 cw_yp yp vss 2f
+cw_zp zp vss 2f
 cw_sn sn vss 2f
 cw_sp sp vss 2f
 cw_mute mute_b vss 2f
