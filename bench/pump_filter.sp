@@ -87,7 +87,9 @@ eout level_out 0 vr 0 1
 edump level_dump 0 vr 0 1
 xflt icp vr frst low low vctrl dump_f ib_op ib_dump vdd 0 loop_filter
 
-.tran 200p {first + 6 * period}
+* Steps of at most 50 ps all through: with longer ones in the filter's slow recovery the
+* integrated pump current is off by a few fC, 10% of the charge of a 200 ps offset at ff.
+.tran 50p {first + 6 * period}
 .save v(vdd) v(ref) v(pha) v(icp) i(vam_out) i(vam_dump)
 
 .control

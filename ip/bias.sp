@@ -196,15 +196,26 @@ xs4_15 s3_15 t30 t31 trim0 trim0_b vss bias_sel wn=0.42
 
 * pump replicas
 xmmir vbn_cp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ four units
-xmrsw_n vbn_cp vdd rep_tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the unit's switch
+xmrcas_n vbn_cp vcn_rep rep_xn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the unit's cascode
+xmrsw_n rep_xn vdd rep_tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the unit's switch
 xmrep_n rep_tn vbn_cp rep_sn vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ as the unit's sink
 xrrep_n rep_sn vss vss sky130_fd_pr__res_high_po w=1 l=28 $ as the unit's sink
-xmcopy_sw vbp_cp lad13 copy_tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode from the 1.3 V tap holds the copy near Vr
+xmcopy_sw vbp_cp vcn_rep copy_tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the unit's cascode, so the copy's drain sits where the unit's does
 xmcopy copy_tn vbn_cp copy_sn vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ one unit's sink current
 xrcopy copy_sn vss vss sky130_fd_pr__res_high_po w=1 l=28 $ as the unit's sink
 xmrsw_p vbp_cp vss rep_tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the unit's switch
 xmrep_p rep_tp vbp_cp rep_sp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=4 ad=27.84 as=27.84 pd=194.32 ps=194.32 $ as the unit's source
 xrrep_p vdd rep_sp vdd sky130_fd_pr__res_high_po w=1 l=28 $ as the unit's source
+
+* cascode level for the replicas
+* The unit's sink drain sits on this level less one cascode gate voltage, which moves with the
+* trim code, so the replicas must sit there too or the trim steps pick up the sink's output
+* conductance.
+xmmir_lev vcn_rep vgp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ four units, one pump unit's current
+xmlev vcn_rep vcn_rep lev_s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pump's level diode
+xrlev lev_s vss vss sky130_fd_pr__res_high_po w=1 l=28 $ as the unit's sink
+
+* off
 xmoff_vbn vbn_cp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmoff_vbp vbp_cp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -219,6 +230,9 @@ cw_vgp vgp vss 2f
 cw_force force vss 2f
 cw_sense sense vss 2f
 cw_rep_tn rep_tn vss 2f
+cw_rep_xn rep_xn vss 2f
+cw_vcn_rep vcn_rep vss 2f
+cw_lev_s lev_s vss 2f
 cw_rep_sn rep_sn vss 2f
 cw_copy_tn copy_tn vss 2f
 cw_copy_sn copy_sn vss 2f
