@@ -66,19 +66,79 @@ Ports and contracts
   at most 3.3 ns. One period comes from the delayed edge when ``swap`` is set
   and up to one more from the residue.
 
-``cp_unit``: ``upa upa_b dna dna_b upb upb_b dnb dnb_b sel sel_b mute out dump vbn vbp vdd vss``
+``cp_unit``: ``upa upa_b dna dna_b upb upb_b dnb dnb_b sel sel_b mute out dump vbn vbp vcn vcp vdd vss``
 
-- ``sel = 1`` follows path B, ``sel = 0`` path A.
+==================== ========= ==================================================
+Port                 Direction Function
+==================== ========= ==================================================
+``upa`` .. ``dnb_b`` in        detector outputs of paths A and B, with complements
+``sel`` ``sel_b``    in        ``sel = 1`` follows path B, ``sel = 0`` path A
+``mute``             in        ``mute = 1`` steers both currents to ``dump``
+``out``              out       the filter's summing node (``icp``)
+``dump``             out       the filter's Vr follower
+``vbn`` ``vbp``      bias      current source gates from the bias, 3.5 to 21 uA
+``vcn`` ``vcp``      bias      cascode gates from ``cp_dac_levels``
+``vdd`` ``vss``      supply
+==================== ========= ==================================================
+
 - The filter inverts, so ``up`` steers the unit's sink current from ``dump``
   to ``out`` (it pulls charge out of the summing node), and ``dn`` steers the
   source current from ``dump`` to ``out``. Both sources stay on.
-- ``mute = 1`` steers both currents to ``dump``.
-- ``vbn`` and ``vbp`` come from the bias, which sets 3.5 to 21 uA a unit.
+
+Each current source feeds two legs, one to ``out`` and one to ``dump``. A leg
+is a rail-driven switch next to the source, then a cascode whose gate sits on
+``vcn`` (sink) or ``vcp`` (source), then, in the out leg only, the mute switch.
+The cascodes hold the source's drain (``tn``, ``tp``) at one potential whichever
+leg conducts, so the charge of a pulse no longer depends on where the summing
+node sits when the pulse ends. Without them the drains followed ``icp`` during a
+pulse and were pulled back to the dump level at reset, and the filter received
+only 0.66 to 0.72 of the charge per unit of edge offset that ammeters at Vr
+received. The node between a switch and
+its cascode floats while its leg is off, and the charge it takes when the leg
+turns on comes back through the same cascode after turn-off, from ``out`` or
+``dump`` alike, so it adds to the zero-offset charge and not to the gain. Each
+switch closes faster than it opens, so the legs overlap and the drains never
+float.
+
+The bench ``pump_filter`` runs the detectors and the sixteen units at code 16,
+all on path A, first into the real loop filter and then into sources at Vr,
+and compares the charge per unit of edge offset against a zero-offset pair.
+On the schematic, with 50 ps steps:
+
+=============================== ========= ========= =========
+Figure                          tt        ss        ff
+=============================== ========= ========= =========
+filter over ammeters, +200 ps   1.041     0.968     0.994
+filter over ammeters, -200 ps   1.034     1.009     1.018
+filter over ammeters, +600 ps   1.013     0.997     1.000
+filter over ammeters, -600 ps   1.023     0.992     1.009
+largest deviation               4.12%     3.20%     1.80%
+zero-offset charge, ammeters    23.9 fC   25.0 fC   23.0 fC
+up gain into ammeters           131.3 uA  106.1 uA  160.9 uA
+down gain into ammeters         115.1 uA  92.1 uA   143.0 uA
+summing node step at +600 ps    -40.5 mV  -31.1 mV  -51.8 mV
+CPU time                        256 s     237 s     302 s
+=============================== ========= ========= =========
+
+The ratios at +-200 ps move by several percent when the step is changed
+(1.104 at 200 ps steps against 1.023 at 50 ps steps, -200 ps at ff), so the
+last percent or two of these figures is numerical. Two effects of the new
+unit are not met yet. The zero-offset charge is about 24 fC against about
+2 fC before, which would hold the locked loop some 180 ps off the reference.
+The down gain into ammeters is 11 to 13% below the up gain, where before
+the two were within 7%.
 
 ``cp_dac``: ``upa upa_b dna dna_b upb upb_b dnb dnb_b sel0 .. sel15 mute out dump vbn vbp vdd vss``
 
 - Sixteen units with their select buffers. ``dump`` is held at Vr by the loop
   filter's own follower.
+- ``cp_dac_levels`` makes ``vcn`` and ``vcp`` for all sixteen units. A copy of
+  the unit's source feeds a long lvt nfet diode above a copy of the sink's
+  resistor, and a copy of the sink feeds a pfet diode below a copy of the
+  source's resistor. The levels follow the trim code, the resistor corner and
+  the cascodes' threshold, and leave the sink's drain 0.15 V (code 0) to 0.4 V
+  (code 31) above its resistor. Each level is held by 7 pF of MIM capacitance
+  against the gate kicks of the sixteen cascodes.
 
 ``opamp``: ``inp inn lp out ib vdd vss``
 
@@ -104,6 +164,9 @@ Ports and contracts
   most 6%.
 - ``vr`` is 0.9 V, or 0.7 V with ``vrsel0`` and 1.1 V with ``vrsel1``.
 - ``ib_op`` and ``ib_dump`` each source 10 uA.
+- The replicas that set ``vbn_cp`` and ``vbp_cp`` carry the unit's switch and
+  cascode, with the cascode on a copy of the pump's own ``vcn``, so the
+  replica's sink sits where the unit's sink sits at every trim code.
 
 ``outbuf``: ``in en out vdd vss``
 
@@ -283,7 +346,9 @@ The full block sweeps run outside CI (``make bench-pump`` and so on, from
 are kept here, misses included.
 
 Detectors and pump, ``make bench-pump CORNER=tt`` on the schematic, with the
-0.57 ns reset overlap (21 CPU minutes):
+0.57 ns reset overlap (21 CPU minutes). These figures are from the unit
+before the cascodes were added to its legs, and the sweep has not run on the
+present unit yet:
 
 ============================== ========== ===========================================
 Figure                         Value      Note
