@@ -120,13 +120,16 @@ summing node step at +600 ps    -40.5 mV  -31.1 mV  -51.8 mV
 CPU time                        256 s     237 s     302 s
 =============================== ========= ========= =========
 
-The ratios at +-200 ps move by several percent when the step is changed
-(1.104 at 200 ps steps against 1.023 at 50 ps steps, -200 ps at ff), so the
-last percent or two of these figures is numerical. Two effects of the new
-unit are not met yet. The zero-offset charge is about 24 fC against about
-2 fC before, which would hold the locked loop some 180 ps off the reference.
-The down gain into ammeters is 11 to 13% below the up gain, where before
-the two were within 7%.
+The ratios at +-200 ps move by several percent with the step (at tt, +200 ps
+reads 1.041 with 50 ps steps and 0.972 with 25 ps steps, and the largest
+deviation 4.12 and 3.18%), so the last few percent of these figures are
+numerical. The unit before the cascodes reads 0.66 to 0.72 on the same deck
+at tt (33.7%). Two effects of the new unit are not met yet. The zero-offset
+charge is about 24 fC against 3 fC before, which would hold the locked loop
+some 180 ps off the reference. The down gain into ammeters is 11 to 13%
+below the up gain, where before the two were within 3% (tt, same deck), and
+the DC unit currents are unchanged, so some of the source's charge is lost
+in the switching of its legs.
 
 ``cp_dac``: ``upa upa_b dna dna_b upb upb_b dnb dnb_b sel0 .. sel15 mute out dump vbn vbp vdd vss``
 
