@@ -135,7 +135,12 @@ tune_deck $bands_high > tune_high.sp
 # apart from the other fifteen. Its port list is written here only.
 pump_unit() {
   local name=$1 upa=$2 upa_b=$3 dna=$4 dna_b=$5 out=$6 dump=$7 vbn=$8 vbp=$9
-  echo "$name $upa $upa_b $dna $dna_b 0 vdd 0 vdd 0 vdd 0 $out $dump $vbn $vbp vdd 0 cp_unit"
+  echo "$name $upa $upa_b $dna $dna_b 0 vdd 0 vdd 0 vdd 0 $out $dump $vbn $vbp vcn vcp vdd 0 cp_unit"
+}
+
+# the cascode levels that every unit of a deck shares, as cp_dac makes them
+pump_levels() {
+  echo "xlevels vbn vbp vcn vcp vdd 0 cp_dac_levels"
 }
 
 # Unit currents: sixteen single units at trim 16, each into its own ammeter at
@@ -154,6 +159,7 @@ vupa_b upa_b 0 0
 vdna dna 0 0
 vdna_b dna_b 0 {vdd}
 xbias vdd 0 0 0 0 0 0 vdd vbn vbp ibop ibdump vr vdd 0 bias
+$(pump_levels)
 xmload_op ibop ibop 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmload_dump ibdump ibdump 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_vbn vbn 0 15f
@@ -299,6 +305,7 @@ vt4 t4 0 0
 vsel0 vrsel0 0 0
 vsel1 vrsel1 0 0
 xbias vdd vrsel0 vrsel1 t0 t1 t2 t3 t4 vbn vbp ibop ibdump vr vdd 0 bias
+$(pump_levels)
 $(pump_unit xup vdd 0 0 vdd oup mid vbn vbp)
 $(pump_unit xdn 0 vdd vdd 0 odn mid vbn vbp)
 vup_out oup 0 {vdd/2}
@@ -432,6 +439,7 @@ vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 vvr vr 0 dc {vdd/2} ac 1
 xbias vdd 0 0 0 0 0 0 vdd vbn vbp ibop ibdump vbias_r vdd 0 bias
+$(pump_levels)
 vgn gn 0 0
 vgp gp 0 0
 $(pump_unit xup vdd 0 0 vdd oup mid vbn vbp)
