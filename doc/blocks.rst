@@ -93,12 +93,25 @@ leg conducts, so the charge of a pulse no longer depends on where the summing
 node sits when the pulse ends. Without them the drains followed ``icp`` during a
 pulse and were pulled back to the dump level at reset, and the filter received
 only 0.66 to 0.72 of the charge per unit of edge offset that ammeters at Vr
-received. The node between a switch and
-its cascode floats while its leg is off, and the charge it takes when the leg
-turns on comes back through the same cascode after turn-off, from ``out`` or
-``dump`` alike, so it adds to the zero-offset charge and not to the gain. Each
-switch closes faster than it opens, so the legs overlap and the drains never
-float.
+received.
+
+The node between a switch and its cascode (``xn``, ``xp``) floats while its
+leg is off and settles where the cascode stops conducting, about 0.2 V from
+its level with the leg on (0.60 against 0.39 V in the sink, 0.95 against
+1.21 V in the source, at tt). When the leg closes, the switch shares that node
+with the source's drain, and the drain comes back only through the cascode,
+slowly on the source side with its 96 um device. Until it does, the out leg
+carries less than the source current. A dummy device on each floating node,
+driven like the switch of the other leg, releases its channel charge into the
+node as the leg closes and carries it most of the way to its on level. The
+sink's dummy is a copy of its switch, and the source's is 6 um wide because
+its drain recovers slowest. Each switch closes faster than it opens, so the
+legs overlap and the drains never float.
+
+Putting the switches above one shared cascode instead removes the floating
+node, but then the cascode's drain follows the summing node during the pulse
+and is pulled back to the dump level after it, and the filter received 11 to
+15% less charge per unit of offset than the ammeters.
 
 The bench ``pump_filter`` runs the detectors and the sixteen units at code 16,
 all on path A, first into the real loop filter and then into sources at Vr,
@@ -108,28 +121,34 @@ On the schematic, with 50 ps steps:
 =============================== ========= ========= =========
 Figure                          tt        ss        ff
 =============================== ========= ========= =========
-filter over ammeters, +200 ps   1.041     0.968     0.994
-filter over ammeters, -200 ps   1.034     1.009     1.018
-filter over ammeters, +600 ps   1.013     0.997     1.000
-filter over ammeters, -600 ps   1.023     0.992     1.009
-largest deviation               4.12%     3.20%     1.80%
-zero-offset charge, ammeters    23.9 fC   25.0 fC   23.0 fC
-up gain into ammeters           131.3 uA  106.1 uA  160.9 uA
-down gain into ammeters         115.1 uA  92.1 uA   143.0 uA
-summing node step at +600 ps    -40.5 mV  -31.1 mV  -51.8 mV
-CPU time                        256 s     237 s     302 s
+filter over ammeters, +200 ps   0.989     0.957     0.979
+filter over ammeters, -200 ps   1.003     0.951     0.986
+filter over ammeters, +600 ps   0.990     0.978     0.990
+filter over ammeters, -600 ps   1.001     0.961     0.989
+largest deviation               1.05%     4.90%     2.06%
+zero-offset charge, ammeters    1.9 fC    2.0 fC    2.1 fC
+zero-offset charge, filter      1.5 fC    1.1 fC    1.9 fC
+up gain into ammeters           142.6 uA  110.5 uA  167.3 uA
+down gain into ammeters         127.2 uA  106.0 uA  163.4 uA
+summing node step at +600 ps    -49.1 mV  -38.3 mV  -60.4 mV
+CPU time                        228 s     237 s     286 s
 =============================== ========= ========= =========
 
-The ratios at +-200 ps move by several percent with the step (at tt, +200 ps
-reads 1.041 with 50 ps steps and 0.972 with 25 ps steps, and the largest
-deviation 4.12 and 3.18%), so the last few percent of these figures are
-numerical. The unit before the cascodes reads 0.66 to 0.72 on the same deck
-at tt (33.7%). Two effects of the new unit are not met yet. The zero-offset
-charge is about 24 fC against 3 fC before, which would hold the locked loop
-some 180 ps off the reference. The down gain into ammeters is 11 to 13%
-below the up gain, where before the two were within 3% (tt, same deck), and
-the DC unit currents are unchanged, so some of the source's charge is lost
-in the switching of its legs.
+With the dummies the zero-offset charge fell from about 24 fC to 2 fC at every
+corner, and the largest deviation at tt from 4.12% to 1.05%. The down gain is
+4.0% below the up gain at ss and 2.3% at ff, but still 10.8% at tt, although
+the unit's DC currents into ``out`` agree within 0.3% (8.706 uA sink, 8.684 uA
+source, tt, code 16). Larger source dummies (8 um) or dummies on the out legs
+only leave the same gap at tt, so the rest is in the source's own turn-on and
+not in the floating node. In the locked loop both pulses last the reset
+overlap, so the zero-offset charge over the gain sets the static offset, about
+15 ps. The gap shows up as an asymmetry between large up and down errors.
+
+The figures move with the time step. With 25 ps steps the unit without
+dummies read 0.972, 1.032, 1.003 and 1.017 for the four ratios at tt (3.18%,
+454 CPU s), against 1.041, 1.034, 1.013 and 1.023 with 50 ps steps, and its
+zero-offset charge and down gain moved by 2 fC and 3.5%. The bench stays on
+50 ps steps until a run with finer steps shows where the figures settle.
 
 ``cp_dac``: ``upa upa_b dna dna_b upb upb_b dnb dnb_b sel0 .. sel15 mute out dump vbn vbp vdd vss``
 

@@ -48,6 +48,12 @@ xmen_out out mute_b zn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.5
 xmmn_dump yn mute tn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mute bypass into the dump leg
 xmhn_out dump mute zn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds zn at Vr while muted
 
+* The node under each cascode floats while its leg is off, about 0.2 V from where it sits
+* when the leg conducts. A dummy driven like the other leg's switch carries it across as the
+* leg closes, so the source's drain, which recovers slowly, loses little charge to it.
+xmdn_out xn gn_dump xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the switch, its channel charge carries xn to its on level as the leg closes
+xmdn_dump yn gn_out yn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdn_out
+
 * source
 xrp vdd sp vdd sky130_fd_pr__res_high_po w=1 l=28 $ 9.5 kOhm, 0.2 V at 21 uA
 xmp tp vbp sp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=4 ad=27.84 as=27.84 pd=194.32 ps=194.32 $ lvt and wide for headroom at 1.1 V out at ss
@@ -58,6 +64,10 @@ xmkp_dump dump vcp yp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 xmep_out out mute zp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mute opens the out leg
 xmmp_dump yp mute_b tp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mute bypass into the dump leg
 xmhp_out dump mute_b zp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds zp at Vr while muted
+
+* dummies as in the sink
+xmdp_out xp gp_dump xp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wider than the switch, the source's drain recovers slowest
+xmdp_dump yp gp_out yp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xmdp_out
 
 cw_tn tn vss 3f
 cw_tp tp vss 3f
