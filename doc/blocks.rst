@@ -144,11 +144,14 @@ not in the floating node. In the locked loop both pulses last the reset
 overlap, so the zero-offset charge over the gain sets the static offset, about
 15 ps. The gap shows up as an asymmetry between large up and down errors.
 
-The figures move with the time step. With 25 ps steps the unit without
-dummies read 0.972, 1.032, 1.003 and 1.017 for the four ratios at tt (3.18%,
-454 CPU s), against 1.041, 1.034, 1.013 and 1.023 with 50 ps steps, and its
-zero-offset charge and down gain moved by 2 fC and 3.5%. The bench stays on
-50 ps steps until a run with finer steps shows where the figures settle.
+The figures move with the time step. The same deck with 25 ps steps (direct
+run at tt, 336 CPU s) reads 0.970, 0.996, 0.990 and 0.991 for the four ratios
+(3.02%), 1.6 fC at zero offset, and 134.5 and 129.3 uA for the up and down
+gains, so most of the 10.8% gap at tt is the 50 ps step and the gains agree
+within 3.8%. The unit without dummies moved the same way (+200 ps read 1.041
+with 50 ps steps and 0.972 with 25 ps). A run with still finer steps is
+needed before the bench's step is set, and until then the last 2% of the
+ratios and 6% of the gains are numerical.
 
 ``cp_dac``: ``upa upa_b dna dna_b upb upb_b dnb dnb_b sel0 .. sel15 mute out dump vbn vbp vdd vss``
 
