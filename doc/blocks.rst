@@ -139,8 +139,8 @@ corner, and the largest deviation at tt from 4.12% to 1.05%. The down gain is
 4.0% below the up gain at ss and 2.3% at ff, but still 10.8% at tt, although
 the unit's DC currents into ``out`` agree within 0.3% (8.706 uA sink, 8.684 uA
 source, tt, code 16). Larger source dummies (8 um) or dummies on the out legs
-only leave the same gap at tt, so the rest is in the source's own turn-on and
-not in the floating node. In the locked loop both pulses last the reset
+only leave the same gap at tt, and the run with 25 ps steps below shows that
+most of it is numerical. In the locked loop both pulses last the reset
 overlap, so the zero-offset charge over the gain sets the static offset, about
 15 ps. The gap shows up as an asymmetry between large up and down errors.
 
