@@ -1,35 +1,58 @@
 * pump unit cell
 
-.subckt cp_unit_aoi a1 a2 b1 b2 y vdd vss wn=0.84 wp=0.84
+* Two gates with their sizes written out, because expanding one parameterised gate
+* cost about 2 s of netlist expansion for each unit.
+.subckt cp_unit_aoi_sink a1 a2 b1 b2 y vdd vss
 * two mirrored pull-up branches, so paths a and b see the same stack order
-xmna1 y a1 na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmna2 na a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmnb1 y b1 nb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmnb2 nb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmpa1 pa a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpa2 pa a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpb1 y b1 pa vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmpb2 y b2 pa vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmqb1 pb b1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmqb2 pb b2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmqa1 y a1 pb vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xmqa2 y a2 pb vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmna1 y a1 na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmna2 na a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnb1 y b1 nb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnb2 nb b2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpa1 pa a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmpa2 pa a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmpb1 y b1 pa vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmpb2 y b2 pa vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmqb1 pb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmqb2 pb b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmqa1 y a1 pb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmqa2 y a2 pb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 cw_na na vss 1f
 cw_nb nb vss 1f
 cw_pa pa vss 1f
 cw_pb pb vss 1f
 cw_y y vss 3f
-.ends cp_unit_aoi
+.ends cp_unit_aoi_sink
+
+.subckt cp_unit_aoi_source a1 a2 b1 b2 y vdd vss
+* two mirrored pull-up branches, so paths a and b see the same stack order
+xmna1 y a1 na vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmna2 na a2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmnb1 y b1 nb vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmnb2 nb b2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmpa1 pa a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmpa2 pa a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmpb1 y b1 pa vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmpb2 y b2 pa vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmqb1 pb b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmqb2 pb b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmqa1 y a1 pb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmqa2 y a2 pb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+cw_na na vss 1f
+cw_nb nb vss 1f
+cw_pa pa vss 1f
+cw_pb pb vss 1f
+cw_y y vss 3f
+.ends cp_unit_aoi_source
 
 .subckt cp_unit upa upa_b dna dna_b upb upb_b dnb dnb_b sel sel_b mute out dump vbn vbp vcn vcp vdd vss
 
 * path mux
 * Each switch closes faster than it opens, so the two legs overlap briefly and the current
 * source's drain never floats.
-xsink_out upa_b sel_b upb_b sel gn_out vdd vss cp_unit_aoi wn=0.84 wp=1.26
-xsink_dump upa sel_b upb sel gn_dump vdd vss cp_unit_aoi wn=0.84 wp=1.26
-xsource_out dna sel_b dnb sel gp_out vdd vss cp_unit_aoi wn=1.26 wp=1.26
-xsource_dump dna_b sel_b dnb_b sel gp_dump vdd vss cp_unit_aoi wn=1.26 wp=1.26
+xsink_out upa_b sel_b upb_b sel gn_out vdd vss cp_unit_aoi_sink
+xsink_dump upa sel_b upb sel gn_dump vdd vss cp_unit_aoi_sink
+xsource_out dna sel_b dnb sel gp_out vdd vss cp_unit_aoi_source
+xsource_dump dna_b sel_b dnb_b sel gp_dump vdd vss cp_unit_aoi_source
 
 * mute inverter
 xmmute_n mute_b mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static
