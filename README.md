@@ -58,20 +58,33 @@ the plan in [doc/design_review.rst](doc/design_review.rst).
 On a fresh machine with the tools listed below, two commands do everything:
 
 ```
-make loop     # builds the readouts, the model and the logic library, then runs the transistor loop at tt
-make test     # readout, model, logic and co-simulation tests
+make loop     # builds the readouts, the model and the logic library, then runs the CI loop bench at tt
+make test     # readout, model, logic, loop-deck and co-simulation tests
 ```
 
-`make loop` prints the settled phase error, the power, the model's match with
-the same phase step and the run's CPU time. Any bench runs alone at one corner
-with `make bench-NAME CORNER=ss` (vco, drift, bias, filter_ac, model, loop,
-dac, and the longer block sweeps divider, retimer, pump, opamp and outbuf),
-and `make bench-logic` runs the logic bench. The crossings of the short block
-benches run with `make crossing-NAME CROSSING=ss_cold` (ss_cold, ff_hot_low,
+`make loop` runs bench `loop` at tt, as CI does: the ring's band and Vctrl
+for 1.2 GHz, the pump trim, the reference placement, then 31 reference cycles
+of the whole transistor loop and the model on the same phase step. It prints
+each deck's start, simulated time and CPU time while it runs (in about an
+hour on a quiet machine), and at the end the settled phase error, the power,
+the model's match and the CPU time. `signoff sim` exits with status 1 when a
+row is missed, so `make` then stops with `Error 1` after every figure has
+been printed; the figures of the run stand either way, and the rows still
+missed are those of `signoff/pending`. The whole 0.9 us transistor loop is
+`make loop-full CORNER=tt` (tt, ss or ff), which is too long for CI.
+
+Any bench runs alone at one corner with `make bench-NAME CORNER=ss` (vco,
+drift, bias, filter_ac, model, loop, dac, and the longer block sweeps
+divider, retimer, pump, opamp and outbuf), `signoff sim signoff/mikal.toml
+pump_filter --corner ss` runs the pump into the loop filter, and `make
+bench-logic` runs the logic bench. The crossings of the short block benches
+run with `make crossing-NAME CROSSING=ss_cold` (ss_cold, ff_hot_low,
 ss_rc_low, ff_rc_high, from `bench/crossings.toml`). `make behavioural` runs
-the behavioural loop. `.ci/run` is CI: it builds from source, runs the tests,
-runs `signoff run` on each configuration in `signoff/` and prints
-`signoff/pending`.
+the behavioural loop, and `make fitted-tables` refits the logic bench's
+parameter tables from the model bench. `.ci/run` is CI: it builds from
+source, runs the tests, runs `signoff run` on each configuration in
+`signoff/`, and prints `signoff/pending` and its own CPU time however it
+ends.
 
 The project needs these tools where the machine image puts them: ngspice 45
 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, g++, GNU make, the
