@@ -115,3 +115,51 @@ No.  Failing case                                     Severity      Fix         
 26   ff, 105 C, 1.71 V: the late flag fires at        loses lock    late ramp resistor 7 to 16 um (3.8 to 7.4 ns   the pump sweep's late check at the crossings
      1.88 ns, under the widest pulse in lock (3.1 ns)               over the crossings)
 ==== ================================================ ============= ============================================== ==============================================
+
+Third landing
+-------------
+
+==== ================================================ ============= ============================================== ==============================================
+No.  Failing case                                     Severity      Fix                                            Covered by
+==== ================================================ ============= ============================================== ==============================================
+27   CI needs about 365 CPU minutes, so it passes     CI time       loop bench without its placement deck, nearer  the README's CPU table from the clean-clone CI
+     the 120-minute stop on a 2-core machine                        lock and on the smallest netlists; dac rows in run; ``ci_time`` on the pending list while the
+                                                                    fewer decks; the whole loop a make target      total stays above 240 CPU minutes
+28   tt, sixteen units on the real filter: a third    misses row 8  a cascode in each leg on levels that follow    row ``pump_filter_charge`` (bench
+     of the charge returns through the dump                         the trim, so the source drains no longer       ``pump_filter`` at every corner); row
+                                                                    follow ``icp``; the model measures the pump    ``model_match``
+                                                                    on the real filter
+29   tt: the kicks sit on the target period, so       row 2 wrong   kicks on the ring's measured period, the bench a known-answer test of the kick placement
+     they cover 0.07 to 0.28 of a cycle                             fails under 90% coverage; bias noise through   (``make test``); row ``jitter``
+                                                                    the measured tuning gain, sources in power
+30   ss, sample 1: units 8 to 15 copy units 0 to 7    row 3 judged  every unit of every pump deck draws its own    row ``frac_spur_gain`` at every corner on
+                                                      on 8 units    sample                                         sixteen distinct units
+31   N = 23.25: standby exit shortens two divider     row 4         not built yet (standby repairs)                not built yet
+     cycles, first error -3.1 ns                      unproven
+32   CTRL enables written in standby are not taken    setting lost  not built yet (standby repairs)                not built yet
+     at exit
+33   listed misses match the start of a FAIL line,    a check that  a listed miss names its case and figure, and   the logic bench's matcher test and a
+     so the settled-error checks can never fail       cannot fail   a worse figure fails                           deliberate test bug that worsens one figure
+                                                                                                                   (``make test``)
+34   tt: bias noise shared by the six starvers sets   misses row 2  split starver with a filtered fixed segment    not built yet (the ring's redesign); row
+     the ring's phase noise                                                                                        ``jitter`` pending
+35   after park the band bank's off switch nodes      relock        a defined DC level on each off switch node     not built yet; the loop bench presets them
+     float, so the ring runs up to 0.55% slow
+36   op-amp in lp: 42 to 46 degrees at two            hold ringing  at least 55 degrees in lp on the hold load     not built yet (hold bench)
+     crossings
+37   ss: the tuning budget needs 9.15% each side      lock lost     the ring's gain at ss must rise or its drift   row ``tuning_margin`` (pending, three
+     against 6.5 and 8.0%                                           fall                                           attempts)
+38   the two-run substitute still exceeds 240 CPU     CI time       the closed transistor loop kept and shortened; as 27
+     minutes                                                        the substitute only where it saves
+39   the tuning path's pole (about 50 MHz) is in      row 6 about   a Vctrl-step deck measures the pole at each    rows ``phase_margin`` and ``model_match``
+     neither the model nor the phase margin           3 deg high    corner, and the model carries it
+40   ss, N = 23.5: the ring is released before the    relock        not built yet (standby repairs)                not built yet
+     divider, so the first error reaches 1.46
+     periods
+41   a cascode between source and steering pair       misses row 8  as 28                                          as 28
+     leaves the pair's common node on the output
+42   ss, divider edge 315 ps after the ring's edge:   a ring        not built yet (the retimer's arbiter comes     not built yet
+     the retimer's pick alternates every reference    period of     before its layout)
+     period                                           error at
+                                                      25 MHz
+==== ================================================ ============= ============================================== ==============================================

@@ -251,6 +251,25 @@ Detectors and pump
   the first reference edge. The tuning deck also measured the ring too soon
   after park (0.977 V against 0.965 V settled in the loop), and now measures
   twelve periods from 8 ns on. The next run ended at 18 ps.
+- Into the real loop filter the pump gave only 0.62 to 0.70 of the charge per
+  unit of edge offset that it gave into ammeters, so the model's loop gain was
+  a third too high and its step response missed the transistors' by about
+  30%. The op-amp cannot hold the summing node within a nanosecond, so
+  ``icp`` moves by 15 to 33 mV during a pulse. The current sources' drains
+  followed it while the out leg conducted and were pulled back to the dump at
+  reset, taking that charge on about 1 pF over sixteen units with them. Each
+  leg now has its own cascode, so the drains sit at one level whichever leg
+  conducts, and bench ``pump_filter`` holds the two charges within 5% at every
+  corner.
+- The first cascoded unit left 24 fC at zero offset and gave 11 to 13% less
+  charge on the down side than on the up side, which in lock is a static
+  offset near 180 ps. While a leg was off, the node between its switch and
+  its cascode floated about 0.2 V from its level with the leg on, and closing
+  the switch took that charge from the source's drain, which recovers slowly.
+  A dummy device on each such node, driven like the other leg's switch, now
+  carries it across as the leg closes: 1.5 to 1.9 fC at zero offset into the
+  filter. Switches over one shared cascode fixed it into ammeters, but that
+  cascode's drain followed the summing node again (15.4% into the filter).
 
 Bias
 ----
@@ -328,3 +347,25 @@ Model, logic bench and CI
   14 ns pulses. The loop slewed Vctrl towards ground and slipped a cycle. The
   bench needs a reference edge after the reset and before the first divider
   edge for any lead above about 4.8 ns (listed as step_5ns).
+- The impulse-sensitivity kicks were placed on the target period, several
+  periods apart, while the kick deck's ring ran 0.66% slow at tt. The 30 kicks
+  then covered only 0.07 to 0.28 of a cycle and the nfet window got one
+  sample. The kicks are now placed on the ring's own measured period, and the
+  bench stops when they cover less than 90% of a cycle.
+- The two pump decks of the model bench drew the same mismatch sequence, so
+  units 8 to 15 of every sample copied units 0 to 7 and the spur row was judged
+  on eight independent units. The sixteen units now sit in one deck as
+  separate instances, each with its own sample.
+- In some mismatch samples the model bench stopped on an ngspice error in the
+  pump deck: the plain Newton start of the operating point overflowed an
+  expression of the kit's models. The operating points of the bias and
+  op-amp decks now start from gmin stepping.
+- A scratch run of the dac bench started with Vr at -0.74 V and the source
+  mirror off, a wrong operating point of the bias, and its figures meant
+  nothing. The bench now fails when a deck starts with Vr more than 0.2 V from
+  mid-supply.
+- The loop bench's trim deck closed the real filter in DC feedback on the same
+  bias, and at a few codes its operating point landed on a wrong state with
+  the unit current up to 30% high. The codes chosen so far were not among
+  them. The bias's op-amp outputs now drive diode stand-ins, as in the bias
+  bench, and the filter's impedance is read on a bias of its own.
