@@ -192,10 +192,13 @@ units_deck > units.sp
 
 # Pump charge: the sixteen units of cp_dac at trim 16 into the loop filter,
 # through an ammeter before icp, with the dump on the filter's follower. The
-# detectors give one zero-offset pulse pair (their reset overlap and the
-# offset charge), then a pair whose reference leads by the gain offset and one
-# whose reference lags by it. The charge between the last two, over the units'
-# DC currents, is the pump's charge gain into the filter.
+# detectors give one zero-offset pulse pair (their reset overlap), then a pair
+# whose reference leads by the gain offset and one whose reference lags by it.
+# The charge between the last two, over the units' DC currents, is the pump's
+# charge gain into the filter, and their mean the offset charge. The first
+# pair's own charge carries the filter's and the cascode levels' start from
+# reset (-41 against -2.5 fC at tt), so it is printed but not used. The
+# cascoded units need short steps: 100 ps read the gain 4% off at tt.
 gain_offset=200e-12
 pump_deck() {
   local ref pha phb
@@ -256,7 +259,7 @@ cw_ibop ibop 0 5f
 cw_ibdump ibdump 0 5f
 .control
 save v(upa) v(dna) v(vr) i(vamm)
-tran 20p 39n 0 100p
+tran 5p 39n 0 20p
 meas tran vr_dc find v(vr) at=1n
 echo "param vr \$&vr_dc"
 meas tran up_on when v(upa)=$half rise=1 td=5n
@@ -271,7 +274,7 @@ meas tran lag integ i(vamm) from=29n to=39n
 let charge = -q
 let charge_lead = -lead
 let charge_lag = -lag
-echo "param pump_offset_charge \$&charge"
+echo "param first_pair_charge \$&charge"
 echo "param charge_lead \$&charge_lead"
 echo "param charge_lag \$&charge_lag"
 .endc
@@ -904,9 +907,9 @@ overlap=$(values detector_overlap 1 pump.log positive)
 unit_up=$(values unit_up 16 units.log positive)
 unit_dn=$(values unit_dn 16 units.log positive)
 unit_trim=$(values unit_trim 32 trim.log positive)
-offset_charge=$(values pump_offset_charge 1 pump.log)
 charge_lead=$(values charge_lead 1 pump.log)
 charge_lag=$(values charge_lag 1 pump.log)
+offset_charge=$(calc "($charge_lead + $charge_lag) / 2")
 charge_gain=$(awk -v lead="$charge_lead" -v lag="$charge_lag" -v offset="$gain_offset" -v up="$unit_up" -v dn="$unit_dn" '
   BEGIN { n = split(up, u, " "); split(dn, d, " "); for (i = 1; i <= n; i++) current += (u[i] + d[i]) / 2
           printf "%.5g", (lead - lag) / (2 * offset * current) }')
