@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
-# The logic bench must fail when a listed miss gets worse (a planted pump offset on a copy)
+# The logic bench must fail when a listed miss gets worse (a planted flatter ring on a copy)
 set -u
 
 root=${1:?usage: worse_figure.sh PROJECT WORKDIR}
 work=${2:?usage: worse_figure.sh PROJECT WORKDIR}
-part=logic_div_errors
-table=fitted_tt.txt
-patch=$root/tests/logic/pump_offset_worse.patch
+part=logic_drift
+table=params_ss_hand.txt
+patch=$root/tests/logic/ring_tuning_worse.patch
 
 # copy of what the bench reads, with the product's model
 rm -rf "$work"
