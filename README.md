@@ -97,124 +97,139 @@ failed stands in `signoff/pending` with its reason.
 
 Every figure below comes from the schematic (kit devices with junction areas
 and estimated wire loads) or from the model fitted to it, except the
-behavioural loop, which runs ideal models around the real loop logic. The run
-that made each figure is named with it (`make bench-NAME CORNER=...`, which is
-`signoff sim`, on the committed design). No block is drawn yet, so no figure
-comes from an extracted layout. The model's jitter is an estimate from
-simulated sensitivities and device noise.
+behavioural loop, which runs ideal models around the real loop logic. The
+figures of the first table come from the clean-clone CI run of the commit
+that gave the pump its cascodes (1991981), as `signoff run` printed them. No
+block is drawn yet, so no figure comes from an extracted layout. The model's
+jitter is an estimate from simulated sensitivities and device noise.
 
-| Row | Limit | tt | ss | ff | Source, run |
+| Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | range_low, lowest frequency | at most 0.8 GHz | 0.616 | 0.480 | 0.778 | schematic, vco |
 | range_high, highest frequency | at least 1.2 GHz | 1.602 | 1.285 | 1.988 | schematic, vco |
 | band_overlap, least overlap | at least 2% | 17.5 | 15.0 | 21.1 | schematic, vco |
-| jitter, 100 kHz to 25 MHz at N = 23.25 | at most 15 ps | 29.60 (missed) | tt only | tt only | model, model |
-| frac_spur_gain, five samples | at least 15 dB | 38.9 | 37.1 | 41.7 | model, model |
+| jitter, 100 kHz to 25 MHz at N = 23.25 | at most 15 ps | 20.26 (missed) | tt only | tt only | model, model |
+| frac_spur_gain, least of five samples | at least 15 dB | 36.7 | 36.1 | 39.0 | model, model |
 | relock after 1 ms of standby | at most 3 us | not built | not built | not built | model |
 | ref_spur | at most -32 dBc | ss only | not built | ss only | extracted layout, refspur |
-| bandwidth_low after trim | at least 1.6 MHz | 1.82 | 1.94 | 1.95 | model, model |
-| bandwidth_high after trim | at most 2.4 MHz | 1.97 | 2.06 | 2.31 | model, model |
-| phase_margin after trim | at least 55 deg | 63.1 | 61.0 | 63.9 | model, model |
-| power at 1.2 GHz | at most 22 mW | 7.88 | tt only | tt only | schematic, loop |
-| model_match, step response | at most 20% | 29.4 (missed) | 30.7 (missed) | 32.3 (missed) | model and schematic, loop |
-| lock_tt, settled phase error | at most 50 ps | 35.6 | tt only | tt only | schematic, loop |
-| lock, settled phase error | at most 50 ps | 35.6 | 17.1 | 42.1 | schematic, loop |
-| logic_bench, failed checks | 0 | 0 (21 listed misses) | no corner | no corner | model, logic |
+| bandwidth_low after trim | at least 1.6 MHz | 1.60 | 1.53 (missed) | 1.75 | model, model |
+| bandwidth_high after trim | at most 2.4 MHz | 1.74 | 1.62 | 2.06 | model, model |
+| phase_margin after trim | at least 55 deg | 60.5 | 58.6 | 62.7 | model, model |
+| power at 1.2 GHz | at most 22 mW | not finished | tt only | tt only | schematic, loop |
+| model_match, step response | at most 20% | not finished | not finished | not finished | model and schematic, loop |
+| lock_tt, settled phase error | at most 50 ps | not finished | tt only | tt only | schematic, loop |
+| lock, settled phase error | at most 50 ps | not finished | not finished | not finished | schematic, loop |
+| logic_bench, failed checks | 0 | 0 (9 listed misses) | no corner | no corner | model, logic |
 | flow_setup, flow_hold, flow_violations | 0 | not built | not built | not built | flow |
+| pump_filter_charge (own row) | at most 5% | 1.05 | 4.90 | not finished | schematic, pump_filter |
 | calibration_range (own row) | 0 unlocked targets | 0 | 0 | 0 | model, model |
 | drift (own row) | at most 5% | 4.22 | 7.14 (missed) | 4.75 | schematic, drift |
 | tuning_margin (own row) | at least 0% | 0.54 | -3.90 (missed) | 1.34 | schematic, drift |
 | filter_margin (own row) | at least 55 deg | ss only | 57.5 | ss only | schematic, filter_ac |
-| trim_steps (own row) | at most 6% | 5.93 | 5.92 | 5.95 | schematic, bias |
+| trim_steps (own row) | at most 6% | 5.96 | 5.95 | 5.97 | schematic, bias |
 | bias_startup (own row) | 0 | 0 | 0 | 0 | schematic, bias |
-| retimer_edges (own row) | 0 | 0 | 0 | 0 | schematic, dac |
-| loop_clock (own row) | 0 | 0 | 0 | 0 | schematic, dac |
-| divider_pattern (own row) | 0 | 0 | 0 | 0 | schematic, dac |
-| dac_cancel (own row) | at least 15 dB | 20.7 | 20.4 | 26.5 | schematic, dac |
-| dac_charge (own row) | at most 1 unit | 0.41 | 0.42 | 0.25 | schematic, dac |
-| dac_selects (own row) | 0 | 0 | 0 | 0 | schematic, dac |
+| retimer_edges (own row) | 0 | not finished | not finished | not finished | schematic, dac |
+| loop_clock (own row) | 0 | not finished | not finished | not finished | schematic, dac |
+| divider_pattern (own row) | 0 | not finished | not finished | not finished | schematic, dac |
+| dac_cancel (own row) | at least 15 dB | not finished | not finished | not finished | schematic, dac |
+| dac_charge (own row) | at most 1 unit | not finished | not finished | not finished | schematic, dac |
+| dac_selects (own row) | 0 | not finished | not finished | not finished | schematic, dac |
 | behavioural_spur_gain (own row) | at least 15 dB | 38.8 | no corner | no corner | behavioural |
 
 The frac_spur_gain figures are the least of five mismatch samples at each
-corner (38.9 to 41.3 dB at tt). The model's bandwidth, margin and calibration
-figures come from a sweep of N = 16 to 24 with a pair across a band edge, in
-which the logic itself searches the band and trims the pump. Every target
-locks at every corner. At ss the two highest targets (N = 23.9 and 24) and at
-ff the two lowest (16 and 17.5) lie beyond the end band at Vr, so the
-sequencer screens them at the Vr tap on their side and, beyond that tap,
-trims from the ring's gain where the loop will lock. The widest bandwidth,
-2.31 MHz at ff, is the target at N = 17.5 on band 31.
+corner, each sample with sixteen units of its own. The model's bandwidth,
+margin and calibration figures come from a sweep of N = 16 to 24 with a pair
+across a band edge, in which the logic itself searches the band and trims the
+pump. Every target locks at every corner. The model now takes the pump's
+charge per unit of edge offset into the real loop filter (0.87, 0.80 and 0.91
+of its DC charge at tt, ss and ff) and the tuning path's pole (29, 18 and
+84 MHz), which is why the bandwidths fell from the last landing's 1.82 to
+2.31 MHz: the trim sets the unit current as if the pump delivered all of its
+DC charge, so ss now sits under 1.6 MHz.
 
-Other figures of the same runs:
+The pump's unit has a cascode in each leg, on levels that a small generator
+in `cp_dac` derives from the trimmed bias, so the current sources' drains no
+longer follow the summing node of the filter, and a dummy device on the node
+under each cascode carries it across as a leg closes. Bench `pump_filter`
+drives sixteen units from the detectors into the real filter and into
+ammeters at Vr, at ±200 and ±600 ps of edge offset. The charge per unit of
+offset into the filter now lies within 1.1, 4.9 and 2.1% of that into
+ammeters at tt, ss and ff, against about 33% for the unit before, and the
+zero-offset charge is 1.5 to 1.9 fC.
 
-| Figure | tt | ss | ff | Source, run |
-|---|---|---|---|---|
-| ring gain at the 1.2 GHz band, MHz/V | 249 | 210 | 299 | schematic, vco |
-| ring gain over all bands, MHz/V | 149 to 290 | 105 to 211 | 220 to 414 | schematic, vco |
-| ring and buffer power at 1.2 GHz, mW | 2.16 | 1.78 | 2.59 | schematic, vco |
-| ring phase noise at 1 MHz, dBc/Hz | -75.5 | | | estimate, model |
-| jitter by source: ring, op-amp, bias, pump, reference, residue, ps | 29.6, 0.8, 0.7, 0.4, 0.3, 0.3 | | | estimate, model |
-| unit current over the trim codes, uA | 3.53 to 20.98 | 2.89 to 17.12 | 4.35 to 25.96 | schematic, bias |
-| filter impedance at 2 MHz, kOhm | 11.61 | 13.48 | 9.87 | schematic, filter_ac |
-| pump charge per unit of edge offset against its DC current | 0.69 | 0.71 | 0.84 | schematic, dac |
-| loop band, trim and preset vctrl | 6, 11, 0.896 V | 0, 14, 0.951 V | 15, 6, 0.923 V | schematic, loop |
-| loop power at 1.2 GHz, mW | 7.87 | 7.04 | 8.95 | schematic, loop |
-
-The transistor loop starts from the band and vctrl that its own tuning deck
+The transistor loop starts from the band and Vctrl that its own tuning deck
 finds for 1.2 GHz, with the off band units of ring node ``b`` started at their
-running level (they float, and after a release from park they take
-microseconds to settle), and from the trim code that puts the bandwidth at 2 MHz,
-with the reference placed 300 ps ahead of the second retimed edge (the first
-divider cycle after reset has its own length), and runs for 0.9 us. The pump
-is unmuted just before that edge. The phase error is the largest of the last
-20 reference cycles, taken between each reference edge and the earlier of the
-two retimed edges. The same run is a phase step from lock, so the loop bench
-fits the model at its corner, locks it on the same band and trim, applies the
-same step, and prints the largest difference of the two responses, each about
-its own settled error, as a share of the step (`step_err_pct`).
+running level, from the trim code that puts the bandwidth at 2 MHz, and with
+the reference placed 300 ps ahead of the first divider edge by a small
+placement deck (`bench/loop/README.rst`). In CI it runs 31 reference cycles
+and judges the last 10, which are not fully settled: the short run read about
+6 ps under the whole 0.9 us loop at tt and ss with the pump before its
+cascodes. The same run is a phase step from lock, so the loop bench fits the
+model at its corner, locks it on the same band and trim, applies the same
+step, and prints the largest difference of the two responses, each about its
+own settled error, as a share of the step (`step_err_pct`).
 
-The loop figures above come from the clean-clone CI run of the commit that
-made the calibration reach the ends of the band bank. The loop now locks at
-every corner (35.6, 17.1 and 42.1 ps). With the ring settled the transistor
-step is a clean one, and the model recovers faster than the transistors
-(29.4, 30.7 and 32.3% of the step). A scratch deck with sixteen units on the
-real loop filter reads only 0.65 to 0.67 of the pump's DC charge per unit of
-edge offset, against 0.99 to 1.02 into the model bench's ammeters, and with
-that gain set by hand the model comes to 16.0, 17.9 and 22.0%
-(doc/attempts, model_match attempt 3).
+The whole 0.9 us loop (`make loop-full`) was started at tt, ss and ff on the
+cascoded pump beside this CI run and stopped after 70 minutes, because with
+it the CI run would not have finished in time. Its figures on the cascoded
+pump are not recorded yet; the pending list carries it.
 
-CPU time of each bench, in seconds on one core, from the runs above (the loop and dac rows from the CI run):
+Other figures of the same CI run:
+
+| Figure | tt | ss | ff | Source, bench |
+|---|---|---|---|---|
+| ring gain at the 1.2 GHz band from the model's tuning table, MHz/V | 243 | 212 | 288 | schematic, model |
+| tuning path's pole, MHz | 29.0 | 17.5 | 83.5 | schematic, model |
+| pump charge per unit of edge offset into the filter, against its DC charge | 0.868 | 0.797 | 0.912 | schematic, model |
+| pump offset charge, fC | -1.5 | -3.8 | 2.2 | schematic, model |
+| ring phase noise at 1 MHz, dBc/Hz | -79.8 | | | estimate, model |
+| jitter by source: ring, op-amp, bias, pump, reference, residue, ps | 20.2, 0.9, 0.8, 0.4, 0.3, 0.2 | | | estimate, model |
+| kick coverage of a ring period | 0.961 | 0.960 | | schematic, model |
+| loop band, trim and preset vctrl |  |  |  | schematic, loop |
+| loop power at 1.2 GHz, mW |  |  |  | schematic, loop |
+| pump zero-offset charge into the filter, fC | 1.5 | 1.1 |  | schematic, pump_filter |
+
+CPU time of each CI bench at each corner, in seconds on one core, from the
+clean-clone CI run (eight cores, loaded by that run itself, so each figure reads about twice a quiet machine's):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 86 | 80 | 113 |
-| drift | 108 | 110 | 107 |
-| bias | 15 | 16 | 16 |
-| filter_ac | 1 | 1 | 1 |
-| model, each of 7 runs a corner (the nominal run) | 166 | 153 | 195 |
-| dac | 1672 | 1562 | 1944 |
-| loop, with the model's parameters and match | 3711 | 3269 | 4175 |
-| logic (no corner) | 167 | no corner | no corner |
-| behavioural (no corner), DAC on and off | 45 | no corner | no corner |
+| loop, with the model's parameters and match | not finished | not finished | not finished |
+| dac | not finished | not finished | not finished |
+| vco | 170 | 163 | 227 |
+| drift | 242 | 214 | 234 |
+| bias | 34 | 32 | 50 |
+| filter_ac | not finished | 1 | not finished |
+| pump_filter | 261 | 239 | not finished |
+| model, nominal run | 395 | 344 | 442 |
+| model, 105 C run | 332 | 323 | 332 |
+| model, five mismatch samples together | 1716 | 1592 | 2001 |
+| logic (no corner) | 338 | no corner | no corner |
+| behavioural (no corner) | not finished | no corner | no corner |
 
-The loop and the dac bench are far above the 5 CPU minutes that the other
-benches keep to, so CI takes about 80 minutes on 8 cores (the last
-clean-clone run, with one more simulation beside it), not 30, which the pending list records. The block sweeps of the divider, retimer, pump,
-op-amp and output buffer take 6 to 26 CPU minutes each and run as make
-targets (`bench/blocks.toml`) outside CI.
+The benches above took 161 CPU minutes in all where they finished (the
+three fault runs and the build come on top), far over the 240 that CI must keep
+to, which the pending list records. The loop is set by its 31 reference
+cycles of the whole transistor loop, which the model's match needs; the model
+bench runs 21 times. The block sweeps of the divider, retimer, pump, op-amp
+and output buffer take 6 to 26 CPU minutes each and run as make targets
+(`bench/blocks.toml`) outside CI.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part of the
 specification that is not built yet, each with its reason, and CI prints it.
-The rows still missed are the jitter (the ring's bias noise), the model's
-match to the transistor step (the pump's charge gain into the real filter),
-and the ring's drift and tuning margin at ss, each with three attempts in
-doc/attempts. The hold bench and the model's standby case (row relock), the
-retimer layout (row ref_spur), the logic flow and the datasheet are still to
-come. The logic bench's listed misses (the model's static error from its
-fitted pump offset, and three older misses on hand-made tables) are printed
-by the bench and listed there too. The block sweeps at the crossings
+The rows still missed are the jitter (the ring's bias noise, now estimated at
+20.3 ps with the kicks on the ring's own period), the model's match to the
+transistor step, the least bandwidth at ss (the pump delivers 0.80 of its DC
+charge into the filter there, and the trim does not count that), and the
+ring's drift and tuning margin at ss, with their attempts in doc/attempts.
+The hold bench and the model's standby case (row relock), the retimer layout
+(row ref_spur), the logic flow and the datasheet are still to come. The logic
+bench prints its nine listed misses, each held at its figure: the six trim
+cases at ss that the pump's charge gain leaves under 1.6 MHz, and three older
+misses on hand-made tables. The block sweeps at the crossings
 (doc/blocks.rst) left the detector's complement skew, the output buffer's
 power at ff with res and cap high and the retimer's latency at ss and -40 C
-slightly outside their budgets, which the list also carries.
+slightly outside their budgets, which the list also carries. CI takes far more
+than its 240 CPU minutes, with the cost of each bench in the table above.
