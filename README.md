@@ -115,25 +115,25 @@ jitter is an estimate from simulated sensitivities and device noise.
 | bandwidth_low after trim | at least 1.6 MHz | 1.60 | 1.53 (missed) | 1.75 | model, model |
 | bandwidth_high after trim | at most 2.4 MHz | 1.74 | 1.62 | 2.06 | model, model |
 | phase_margin after trim | at least 55 deg | 60.5 | 58.6 | 62.7 | model, model |
-| power at 1.2 GHz | at most 22 mW | not finished | tt only | tt only | schematic, loop |
-| model_match, step response | at most 20% | not finished | not finished | not finished | model and schematic, loop |
-| lock_tt, settled phase error | at most 50 ps | not finished | tt only | tt only | schematic, loop |
-| lock, settled phase error | at most 50 ps | not finished | not finished | not finished | schematic, loop |
+| power at 1.2 GHz | at most 22 mW | 8.05 | tt only | tt only | schematic, loop |
+| model_match, step response | at most 20% | 12.2 | 12.1 | not finished | model and schematic, loop |
+| lock_tt, settled phase error | at most 50 ps | 84.2 (missed) | tt only | tt only | schematic, loop |
+| lock, settled phase error | at most 50 ps | 84.2 (missed) | 33.4 | not finished | schematic, loop |
 | logic_bench, failed checks | 0 | 0 (9 listed misses) | no corner | no corner | model, logic |
 | flow_setup, flow_hold, flow_violations | 0 | not built | not built | not built | flow |
-| pump_filter_charge (own row) | at most 5% | 1.05 | 4.90 | not finished | schematic, pump_filter |
+| pump_filter_charge (own row) | at most 5% | 1.05 | 4.90 | 2.06 | schematic, pump_filter |
 | calibration_range (own row) | 0 unlocked targets | 0 | 0 | 0 | model, model |
 | drift (own row) | at most 5% | 4.22 | 7.14 (missed) | 4.75 | schematic, drift |
 | tuning_margin (own row) | at least 0% | 0.54 | -3.90 (missed) | 1.34 | schematic, drift |
 | filter_margin (own row) | at least 55 deg | ss only | 57.5 | ss only | schematic, filter_ac |
 | trim_steps (own row) | at most 6% | 5.96 | 5.95 | 5.97 | schematic, bias |
 | bias_startup (own row) | 0 | 0 | 0 | 0 | schematic, bias |
-| retimer_edges (own row) | 0 | not finished | not finished | not finished | schematic, dac |
-| loop_clock (own row) | 0 | not finished | not finished | not finished | schematic, dac |
-| divider_pattern (own row) | 0 | not finished | not finished | not finished | schematic, dac |
-| dac_cancel (own row) | at least 15 dB | not finished | not finished | not finished | schematic, dac |
-| dac_charge (own row) | at most 1 unit | not finished | not finished | not finished | schematic, dac |
-| dac_selects (own row) | 0 | not finished | not finished | not finished | schematic, dac |
+| retimer_edges (own row) | 0 | 0 | 0 | 0 | schematic, dac |
+| loop_clock (own row) | 0 | 0 | 0 | 0 | schematic, dac |
+| divider_pattern (own row) | 0 | 0 | 0 | 0 | schematic, dac |
+| dac_cancel (own row) | at least 15 dB | 19.6 | 18.7 | 17.6 | schematic, dac |
+| dac_charge (own row) | at most 1 unit | 0.54 | 0.65 | 0.77 | schematic, dac |
+| dac_selects (own row) | 0 | 0 | 0 | 0 | schematic, dac |
 | behavioural_spur_gain (own row) | at least 15 dB | 38.8 | no corner | no corner | behavioural |
 
 The frac_spur_gain figures are the least of five mismatch samples at each
@@ -185,29 +185,29 @@ Other figures of the same CI run:
 | ring phase noise at 1 MHz, dBc/Hz | -79.8 | | | estimate, model |
 | jitter by source: ring, op-amp, bias, pump, reference, residue, ps | 20.2, 0.9, 0.8, 0.4, 0.3, 0.2 | | | estimate, model |
 | kick coverage of a ring period | 0.961 | 0.960 | | schematic, model |
-| loop band, trim and preset vctrl |  |  |  | schematic, loop |
-| loop power at 1.2 GHz, mW |  |  |  | schematic, loop |
-| pump zero-offset charge into the filter, fC | 1.5 | 1.1 |  | schematic, pump_filter |
+| loop band, trim and preset vctrl | 6, 11, 0.896 V | 0, 15, 0.952 V |  | schematic, loop |
+| loop power at 1.2 GHz, mW | 8.05 | 7.22 |  | schematic, loop |
+| pump zero-offset charge into the filter, fC | 1.5 | 1.1 | 1.9 | schematic, pump_filter |
 
 CPU time of each CI bench at each corner, in seconds on one core, from the
 clean-clone CI run (eight cores, loaded by that run itself, so each figure reads about twice a quiet machine's):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop, with the model's parameters and match | not finished | not finished | not finished |
-| dac | not finished | not finished | not finished |
+| loop, with the model's parameters and match | 4268 | 3739 | not finished |
+| dac | 1169 | 1009 | 1939 |
 | vco | 170 | 163 | 227 |
 | drift | 242 | 214 | 234 |
 | bias | 34 | 32 | 50 |
 | filter_ac | not finished | 1 | not finished |
-| pump_filter | 261 | 239 | not finished |
+| pump_filter | 261 | 239 | 287 |
 | model, nominal run | 395 | 344 | 442 |
 | model, 105 C run | 332 | 323 | 332 |
 | model, five mismatch samples together | 1716 | 1592 | 2001 |
 | logic (no corner) | 338 | no corner | no corner |
 | behavioural (no corner) | not finished | no corner | no corner |
 
-The benches above took 161 CPU minutes in all where they finished (the
+The benches above took 368 CPU minutes in all where they finished (the
 three fault runs and the build come on top), far over the 240 that CI must keep
 to, which the pending list records. The loop is set by its 31 reference
 cycles of the whole transistor loop, which the model's match needs; the model
@@ -219,7 +219,7 @@ and output buffer take 6 to 26 CPU minutes each and run as make targets
 
 `signoff/pending` lists every row that is not met and every part of the
 specification that is not built yet, each with its reason, and CI prints it.
-The rows still missed are the jitter (the ring's bias noise, now estimated at
+The rows still missed are lock at tt on the cascoded pump (84.2 ps, cause not found yet), the jitter (the ring's bias noise, now estimated at
 20.3 ps with the kicks on the ring's own period), the model's match to the
 transistor step, the least bandwidth at ss (the pump delivers 0.80 of its DC
 charge into the filter there, and the trim does not count that), and the
