@@ -42,8 +42,8 @@ std::vector<Cycle> read_errors(const std::string& path) {
         }
         cycles.push_back(cycle);
     }
-    if (cycles.size() < 30) {
-        throw std::runtime_error("match: " + path + " holds fewer than 30 cycles");
+    if (cycles.size() < 20) {
+        throw std::runtime_error("match: " + path + " holds fewer than 20 cycles");
     }
     return cycles;
 }

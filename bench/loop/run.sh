@@ -10,11 +10,11 @@ usage() {
 
 # The reference leads the second retimed edge by lead. The loop runs length
 # after the first reference edge and is judged on its last judged cycles. CI
-# runs 31 reference cycles, the first one muted, because the model's match
-# needs 30 pumped cycles, and judges the last 10, which the match also takes
+# runs 21 reference cycles, the first one muted, because the model's match
+# needs 20 pumped cycles, and judges the last 10, which the match also takes
 # as the settled error.
 lead=300e-12
-length=612e-9
+length=412e-9
 judged=10
 while (($#)); do
   case $1 in

@@ -63,7 +63,7 @@ make test     # readout, model, logic, loop-deck and co-simulation tests
 ```
 
 `make loop` runs bench `loop` at tt, as CI does: the ring's band and Vctrl
-for 1.2 GHz, the pump trim, the reference placement, then 31 reference cycles
+for 1.2 GHz, the pump trim, the reference placement, then 21 reference cycles
 of the whole transistor loop and the model on the same phase step. It prints
 each deck's start, simulated time and CPU time while it runs (in about an
 hour on a quiet machine), and at the end the settled phase error, the power,
@@ -161,8 +161,8 @@ The transistor loop starts from the band and Vctrl that its own tuning deck
 finds for 1.2 GHz, with the off band units of ring node ``b`` started at their
 running level, from the trim code that puts the bandwidth at 2 MHz, and with
 the reference placed 300 ps ahead of the first divider edge by a small
-placement deck (`bench/loop/README.rst`). In CI it runs 31 reference cycles
-and judges the last 10, which are not fully settled: the short run read about
+placement deck (`bench/loop/README.rst`). In CI it runs 21 reference cycles
+and judges the last 10, which are not fully settled: a 31-cycle run read about
 6 ps under the whole 0.9 us loop at tt and ss with the pump before its
 cascodes. The same run is a phase step from lock, so the loop bench fits the
 model at its corner, locks it on the same band and trim, applies the same
