@@ -16,6 +16,15 @@ model_cases=(bandwidth spur noise)
 params_only=0
 [ "${1:-}" = --params-only ] && params_only=1
 
+# Sign-off runs row relock, whose figure alone is judged at 105 C, in a folder
+# named CORNER_temp_105. Its standby case is not built, so such a run has
+# nothing to print and leaves the row without a figure.
+case $(basename "$run") in
+  "${corner}_temp_"*)
+    echo "run $(basename "$run") serves row relock alone, whose standby case is not built yet: no decks run" >&2
+    exit 0 ;;
+esac
+
 half=$(calc "$vdd / 2")
 fref=50e6
 target=1.1625e9
@@ -486,8 +495,7 @@ noise_deck > noise.sp
 # Run kinds. A mismatch sample serves row frac_spur_gain alone, and the loop
 # bench takes the parameters only, so neither runs the ring and pump noise
 # decks. Sign-off judges row jitter on the run of each corner without a
-# sample, and the 105 C run at ss cannot be told from the ss run, so every run
-# without a sample keeps them.
+# sample.
 noise_run=0
 if ((params_only == 0)) && [ -z "$seed" ]; then
   noise_run=1
@@ -961,7 +969,8 @@ vr_high=$(values vr_high 1 trim.log positive)
     echo "ref_pn $ref_pn"
   fi
   echo "cpu_seconds $params_cpu"
-} > params.txt
+} > params.txt.part
+mv params.txt.part params.txt
 
 # figures: every single-number parameter, and a few derived ones
 awk 'NF == 2 && $1 !~ /^#/ && $1 != "corner" && $1 != "seed" { print $1 " = " $2 }' params.txt
