@@ -4,21 +4,7 @@ set -u
 tool=${1:?cycles binary}
 work=${2:?scratch folder}
 mkdir -p "$work"
-failures=0
-
-fail() {
-  echo "FAIL: $*"
-  failures=$((failures + 1))
-}
-
-# figure NAME from a readout's output
-figure() {
-  awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }'
-}
-
-near() {
-  awk -v a="$1" -v b="$2" -v tol="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= tol) }'
-}
+. "$(dirname "$0")/common.sh"
 
 # Waveform writer. Each signal is a list of rising and falling times with
 # 10 ps edges, sampled every 5 ps; the current column carries rectangular

@@ -4,16 +4,7 @@ set -u
 tool=${1:?kicks binary}
 work=${2:?scratch folder}
 mkdir -p "$work"
-failures=0
-
-fail() {
-  echo "FAIL: $*"
-  failures=$((failures + 1))
-}
-
-figure() {
-  awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }'
-}
+. "$(dirname "$0")/common.sh"
 
 # rising edges of a ring of period $1 from $2, 200 of them
 ring_edges() {
