@@ -5,6 +5,12 @@
 
 .subckt vco_beh vctrl band0 band1 band2 band3 band4 park out vdd vss
 + params: fnom=1.1625e9 kv=150e6 vnom=0.9 bandnom=16 bandstep=0.063 fmin=0.1e9 fmax=2.9e9 tedge=20e-12
++ fpole=29e6
+
+* tuning path's pole, buffered so that it does not load the filter
+epole vpole_in vss vctrl vss 1
+rpole vpole_in vtune 1k
+cpole vtune vss {1 / (6.283185307 * 1e3 * fpole)}
 
 * band code, band4 the MSB
 bcode code vss v = u(v(band0,vss)-0.9) + 2*u(v(band1,vss)-0.9) + 4*u(v(band2,vss)-0.9)
@@ -12,7 +18,7 @@ bcode code vss v = u(v(band0,vss)-0.9) + 2*u(v(band1,vss)-0.9) + 4*u(v(band2,vss
 
 * A higher code adds capacitance on all three nodes, so f falls as 1/(1 + bandstep*code).
 * The d_osc control is in GHz, offset by 0.1 GHz so that its table never gives f <= 0.
-bghz ghz vss v = 1e-9*max({fmin}, min({fmax}, ({fnom} + {kv}*(v(vctrl,vss) - {vnom}))
+bghz ghz vss v = 1e-9*max({fmin}, min({fmax}, ({fnom} + {kv}*(v(vtune,vss) - {vnom}))
 + * (1 + {bandstep*bandnom}) / (1 + {bandstep}*v(code,vss)))) - 0.1
 
 aring ghz ring vco_beh_ring

@@ -134,7 +134,7 @@ jitter is an estimate from simulated sensitivities and device noise.
 | dac_cancel (own row) | at least 15 dB | 19.6 | 18.7 | 17.6 | schematic, dac |
 | dac_charge (own row) | at most 1 unit | 0.54 | 0.65 | 0.77 | schematic, dac |
 | dac_selects (own row) | 0 | 0 | 0 | 0 | schematic, dac |
-| behavioural_spur_gain (own row) | at least 15 dB | 38.8 | no corner | no corner | behavioural |
+| behavioural_spur_gain (own row) | at least 15 dB | 38.6 | no corner | no corner | behavioural |
 
 The frac_spur_gain figures are the least of five mismatch samples at each
 corner, each sample with sixteen units of its own. The model's bandwidth,
