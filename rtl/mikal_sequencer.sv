@@ -20,7 +20,7 @@ module mikal_sequencer #(
     parameter int     REACH_STEPS   = 36,
     // end-band screen margin, in search counts
     parameter int     REACH_MARGIN  = 4,
-    parameter longint TRIM_K        = 64'd1_072_330_292,
+    parameter longint TRIM_K        = 64'd1_179_563_321,
     parameter int     EDGE_BITS     = 14
 ) (
     input  logic                 clk,

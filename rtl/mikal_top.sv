@@ -11,7 +11,7 @@ module mikal_top #(
     parameter int     OPAMP_CYCLES = 25,
     // divider and retimer latency in whole ring periods
     parameter int     LAT          = 4,
-    parameter longint TRIM_K       = 64'd1_072_330_292,
+    parameter longint TRIM_K       = 64'd1_179_563_321,
     parameter logic [24:0] SWAP_SEED = 25'h155_5555
 ) (
   // APB, pclk domain

@@ -6,7 +6,7 @@
 // out at elaboration, so no divider is built.
 module mikal_trim #(
     // K in pA x count
-    parameter longint K     = 64'd1_072_330_292,
+    parameter longint K     = 64'd1_179_563_321,
     parameter int     WIDTH = 15
 ) (
     input  logic signed [WIDTH-1:0] dcount,

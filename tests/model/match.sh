@@ -62,7 +62,7 @@ awk '{ printf "%d %.9e %.6e\n", $1, $2, -$3 }' "$work/bump.txt" > "$work/negativ
 check "negative step with bump" "$(figure step_err_pct "$work/negative.out")" 9 11
 
 # bad input
-head -20 "$work/self.txt" > "$work/short.txt"
+head -10 "$work/self.txt" > "$work/short.txt"
 sed '12s/.*/12 2.4e-7 garbled/' "$work/self.txt" > "$work/garbled.txt"
 refuse "short record" "$model" --params "$params" --out "$work/x" --band "$band" --trim "$trim" --compare "$work/short.txt" match
 refuse "garbled line" "$model" --params "$params" --out "$work/x" --band "$band" --trim "$trim" --compare "$work/garbled.txt" match

@@ -253,7 +253,7 @@ module mikal_top_tb;
     model = 2048.0 * (ring_frequency(band, 1.1) - ring_frequency(band, 0.7)) / (target_n * 50e6);
     if ($abs(dcount - model) > spread)
       fail($sformatf("%s: dcount %0d, model %0.1f", what, dcount, model));
-    wanted = 1.07233e-3 / dcount;
+    wanted = real'(dut.TRIM_K) * 1.0e-12 / dcount;
     code = 0;
     nearest = 1.0;
     for (int c = 0; c < 32; c++)
