@@ -369,3 +369,10 @@ Model, logic bench and CI
   the unit current up to 30% high. The codes chosen so far were not among
   them. The bias's op-amp outputs now drive diode stand-ins, as in the bias
   bench, and the filter's impedance is read on a bias of its own.
+- With the cascoded pump the model's trimmed loop fell to 1.53 MHz at ss,
+  under 1.6 MHz. The trim constant K was worked out for a pump that gives the
+  filter all of its DC charge and a filter of R1 alone at fc, while the pump
+  gives 0.80 to 0.91 of it (model bench) and C2, C3 and the tuning pole take a
+  little more. K is now 10% higher, which puts the model's loop at 1.69 to
+  2.30 MHz over tt, ss and ff on the parameter files of the clean-clone CI
+  run (schematic).
