@@ -151,8 +151,9 @@ No.  Failing case                                     Severity      Fix         
      against 6.5 and 8.0%                                           fall                                           attempts)
 38   the two-run substitute still exceeds 240 CPU     CI time       the closed transistor loop kept and shortened; as 27
      minutes                                                        the substitute only where it saves
-39   the tuning path's pole (about 50 MHz) is in      row 6 about   a Vctrl-step deck measures the pole at each    rows ``phase_margin`` and ``model_match``
-     neither the model nor the phase margin           3 deg high    corner, and the model carries it
+39   the tuning path's pole (about 50 MHz) is in      row 6 about   a Vctrl-step deck measures the pole at each    rows ``phase_margin`` and ``model_match``;
+     neither the model nor the phase margin           3 deg high    corner, and the model and the behavioural      row ``behavioural_spur_gain``
+                                                                    ring carry it
 40   ss, N = 23.5: the ring is released before the    relock        not built yet (standby repairs)                not built yet
      divider, so the first error reaches 1.46
      periods
