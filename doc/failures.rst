@@ -376,3 +376,10 @@ Model, logic bench and CI
   little more. K is now 10% higher, which puts the model's loop at 1.69 to
   2.30 MHz over tt, ss and ff on the parameter files of the clean-clone CI
   run (schematic).
+- The model added the pump's offset charge with the wrong sign. The model
+  bench prints it positive when the up side wins, as up sinks current, while
+  the model added it as a sourced current, so at tt the model settled at
+  -13.8 ps where the same charge gives +11 ps. The model now sinks a positive
+  offset charge. The transistor loop's static error of about -85 ps at tt
+  comes from a charge that neither deck of the pump measures (pending list,
+  lock_tt).

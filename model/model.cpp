@@ -510,13 +510,14 @@ void Model::update_pump() {
         }
         current *= params_.pump_charge_gain;
 
-        // offset charge spread over each path's overlap, in proportion to its units
+        // Offset charge spread over each path's overlap, in proportion to its units.
+        // It is positive when the up side wins, so it sinks, as up does.
         const double offset = params_.pump_offset_charge / params_.detector_overlap / 16.0;
         if (up_[0] && dn_[0]) {
-            current += offset * (16 - on_b);
+            current -= offset * (16 - on_b);
         }
         if (up_[1] && dn_[1]) {
-            current += offset * on_b;
+            current -= offset * on_b;
         }
         current *= scale;
     }
