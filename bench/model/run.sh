@@ -207,7 +207,10 @@ units_deck > units.sp
 # charge gain into the filter, and their mean the offset charge. The first
 # pair's own charge carries the filter's and the cascode levels' start from
 # reset (-41 against -2.5 fC at tt), so it is printed but not used. The
-# cascoded units need short steps: 100 ps read the gain 4% off at tt.
+# charge moves within about 2 ns of each pulse edge and needs short steps
+# there (a fixed 40 ps step reads the gain 5% off at tt). A tight truncation
+# error (trtol=1) gives those steps, and between the pulses the step may grow
+# to 250 ps, which takes 40% fewer points than a fixed 20 ps step.
 gain_offset=200e-12
 pump_deck() {
   local ref pha phb
@@ -218,6 +221,7 @@ pump_deck() {
 * pump units, detector overlap, offset charge and charge gain into the loop filter
 $(models)
 $op_start
+.options trtol=1
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vupb upb 0 0
@@ -268,7 +272,7 @@ cw_ibop ibop 0 5f
 cw_ibdump ibdump 0 5f
 .control
 save v(upa) v(dna) v(vr) i(vamm)
-tran 5p 39n 0 20p
+tran 5p 39n 0 250p
 meas tran vr_dc find v(vr) at=1n
 echo "param vr \$&vr_dc"
 meas tran up_on when v(upa)=$half rise=1 td=5n
