@@ -28,21 +28,14 @@ spice() {
   cpu=$(awk -v c="$cpu" '{ print c + $1 + $2 }' "${deck%.sp}.time")
 }
 
-# several decks at once, one ngspice each; any failure fails the bench
-spice_parallel() {
-  local deck pids=() status=0
+# several decks, one after the other. Sign-off counts each run of a bench as
+# one core, so a run that started its decks side by side would load the
+# machine beyond its cores and make every deck of CI dearer.
+spice_each() {
+  local deck
   for deck in "$@"; do
-    ( time ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 ) 2> "${deck%.sp}.time" &
-    pids+=($!)
+    spice "$deck"
   done
-  for deck in "${pids[@]}"; do
-    wait "$deck" || status=1
-  done
-  for deck in "$@"; do
-    check_log "$deck" || status=1
-    cpu=$(awk -v c="$cpu" '{ print c + $1 + $2 }' "${deck%.sp}.time")
-  done
-  ((status == 0)) || { echo "ngspice failed on one of $*" >&2; exit 1; }
 }
 
 # an error line in a run's log

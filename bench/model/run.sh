@@ -508,7 +508,7 @@ if ((params_only == 0)) && [ -n "$seed" ]; then
   model_cases=(spur)
 fi
 
-spice_parallel tune_low.sp tune_high.sp
+spice_each tune_low.sp tune_high.sp
 measured tune_low.sp tune_high.sp
 
 # the table, and the band and Vctrl nearest the target. Period is affine in
@@ -615,7 +615,7 @@ EOF
 }
 divider_deck > divider.sp
 
-spice_parallel pole.sp pump.sp
+spice_each pole.sp pump.sp
 measured pole.sp pump.sp
 
 # rising crossings of column $1 of a wrdata file
@@ -708,15 +708,15 @@ if ((noise_run)); then
   [ -x "$kicks" ] || { echo "missing $kicks: run make all first" >&2; exit 1; }
   "$kicks" place --start 8e-9 --period "$ring_period_kick" --count "$kick_count" --spacing "$kick_spacing" > kicks.txt
   kick_deck > kick.sp
-  spice_parallel divider.sp kick.sp
+  spice_each divider.sp kick.sp
   measured divider.sp kick.sp
-  spice_parallel units.sp noise.sp
+  spice_each units.sp noise.sp
   measured units.sp noise.sp
 else
-  spice_parallel divider.sp units.sp
+  spice_each divider.sp units.sp
   measured divider.sp units.sp
 fi
-spice_parallel trim.sp filter.sp
+spice_each trim.sp filter.sp
 measured trim.sp filter.sp
 
 # divider and retimer figures, from each divider edge: the last ring edge
