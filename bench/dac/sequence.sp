@@ -172,6 +172,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vr) v(ref) v(pha) v(phb) v(div) v(ring) i(vamm) v(swap) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
 tran 2p $&tstop 0 $&tmax
+rusage all
 let vr_start = v(vr)[0]
 echo "vr_start_v = $&vr_start"
 echo "tref_s = $&tref"
