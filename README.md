@@ -65,8 +65,8 @@ make test     # readout, model, logic, loop-deck and co-simulation tests
 `make loop` runs bench `loop` at tt, as CI does: the ring's band and Vctrl
 for 1.2 GHz, the pump trim, the reference placement, then 21 reference cycles
 of the whole transistor loop and the model on the same phase step. It prints
-each deck's start, simulated time and CPU time while it runs (in about an
-hour on a quiet machine), and at the end the settled phase error, the power,
+each deck's start, simulated time and CPU time while it runs (in about 45
+minutes), and at the end the settled phase error, the power,
 the model's match and the CPU time. `signoff sim` exits with status 1 when a
 row is missed, so `make` then stops with `Error 1` after every figure has
 been printed; the figures of the run stand either way, and the rows still
@@ -98,28 +98,28 @@ failed stands in `signoff/pending` with its reason.
 Every figure below comes from the schematic (kit devices with junction areas
 and estimated wire loads) or from the model fitted to it, except the
 behavioural loop, which runs ideal models around the real loop logic. The
-figures of the first table come from the clean-clone CI run of the commit
-that gave the pump its cascodes (1991981), as `signoff run` printed them. No
-block is drawn yet, so no figure comes from an extracted layout. The model's
-jitter is an estimate from simulated sensitivities and device noise.
+figures of the first table come from the clean-clone CI run of commit 5fdfdd7,
+as `signoff run` printed them. No block is drawn yet, so no figure comes from
+an extracted layout. The model's jitter is an estimate from simulated
+sensitivities and device noise.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | range_low, lowest frequency | at most 0.8 GHz | 0.616 | 0.480 | 0.778 | schematic, vco |
 | range_high, highest frequency | at least 1.2 GHz | 1.602 | 1.285 | 1.988 | schematic, vco |
 | band_overlap, least overlap | at least 2% | 17.5 | 15.0 | 21.1 | schematic, vco |
-| jitter, 100 kHz to 25 MHz at N = 23.25 | at most 15 ps | 20.26 (missed) | tt only | tt only | model, model |
-| frac_spur_gain, least of five samples | at least 15 dB | 36.7 | 36.1 | 39.0 | model, model |
+| jitter, 100 kHz to 25 MHz at N = 23.25 | at most 15 ps | 18.85 (missed) | tt only | tt only | model, model |
+| frac_spur_gain, least of five samples | at least 15 dB | 37.3 | 37.2 | 38.3 | model, model |
 | relock after 1 ms of standby | at most 3 us | not built | not built | not built | model |
 | ref_spur | at most -32 dBc | ss only | not built | ss only | extracted layout, refspur |
-| bandwidth_low after trim | at least 1.6 MHz | 1.60 | 1.53 (missed) | 1.75 | model, model |
-| bandwidth_high after trim | at most 2.4 MHz | 1.74 | 1.62 | 2.06 | model, model |
-| phase_margin after trim | at least 55 deg | 60.5 | 58.6 | 62.7 | model, model |
-| power at 1.2 GHz | at most 22 mW | 8.05 | tt only | tt only | schematic, loop |
-| model_match, step response | at most 20% | 12.2 | 12.1 | not finished | model and schematic, loop |
-| lock_tt, settled phase error | at most 50 ps | 84.2 (missed) | tt only | tt only | schematic, loop |
-| lock, settled phase error | at most 50 ps | 84.2 (missed) | 33.4 | not finished | schematic, loop |
-| logic_bench, failed checks | 0 | 0 (9 listed misses) | no corner | no corner | model, logic |
+| bandwidth_low after trim | at least 1.6 MHz | 1.79 | 1.70 | 1.95 | model, model |
+| bandwidth_high after trim | at most 2.4 MHz | 1.90 | 1.75 | 2.31 | model, model |
+| phase_margin after trim | at least 55 deg | 60.0 | 57.1 | 62.3 | model, model |
+| power at 1.2 GHz | at most 22 mW | 8.08 | tt only | tt only | schematic, loop |
+| model_match, step response | at most 20% | 13.1 | 14.0 | 15.4 | model and schematic, loop |
+| lock_tt, settled phase error | at most 50 ps | 88.5 (missed) | tt only | tt only | schematic, loop |
+| lock, settled phase error | at most 50 ps | 88.5 (missed) | 41.8 | 175.4 (missed) | schematic, loop |
+| logic_bench, failed checks | 0 | 0 (5 listed misses) | no corner | no corner | model, logic |
 | flow_setup, flow_hold, flow_violations | 0 | not built | not built | not built | flow |
 | pump_filter_charge (own row) | at most 5% | 1.05 | 4.90 | 2.06 | schematic, pump_filter |
 | calibration_range (own row) | 0 unlocked targets | 0 | 0 | 0 | model, model |
@@ -140,12 +140,14 @@ The frac_spur_gain figures are the least of five mismatch samples at each
 corner, each sample with sixteen units of its own. The model's bandwidth,
 margin and calibration figures come from a sweep of N = 16 to 24 with a pair
 across a band edge, in which the logic itself searches the band and trims the
-pump. Every target locks at every corner. The model now takes the pump's
-charge per unit of edge offset into the real loop filter (0.87, 0.80 and 0.91
-of its DC charge at tt, ss and ff) and the tuning path's pole (29, 18 and
-84 MHz), which is why the bandwidths fell from the last landing's 1.82 to
-2.31 MHz: the trim sets the unit current as if the pump delivered all of its
-DC charge, so ss now sits under 1.6 MHz.
+pump. Every target locks at every corner. The model takes the pump's charge
+per unit of edge offset into the real loop filter (0.87, 0.80 and 0.92 of its
+DC charge at tt, ss and ff) and the tuning path's pole (29, 18 and 84 MHz).
+The trim's constant now counts that loop gain: it is 10% above the value for
+a pump that gives the filter all of its charge, which moved the trimmed loop
+from 1.53 to 2.06 MHz over the corners (the clean-clone CI run of 1991981) to 1.70 to
+2.31 MHz, and the jitter estimate at tt from 20.3 to 18.8 ps with the wider
+loop (rtl/README.rst, Pump trim code).
 
 The pump's unit has a cascode in each leg, on levels that a small generator
 in `cp_dac` derives from the trimmed bias, so the current sources' drains no
@@ -153,26 +155,39 @@ longer follow the summing node of the filter, and a dummy device on the node
 under each cascode carries it across as a leg closes. Bench `pump_filter`
 drives sixteen units from the detectors into the real filter and into
 ammeters at Vr, at ±200 and ±600 ps of edge offset. The charge per unit of
-offset into the filter now lies within 1.1, 4.9 and 2.1% of that into
-ammeters at tt, ss and ff, against about 33% for the unit before, and the
-zero-offset charge is 1.5 to 1.9 fC.
+offset into the filter lies within 1.1, 4.9 and 2.1% of that into ammeters at
+tt, ss and ff, and the zero-offset charge is 1.5 to 1.9 fC.
 
 The transistor loop starts from the band and Vctrl that its own tuning deck
 finds for 1.2 GHz, with the off band units of ring node ``b`` started at their
 running level, from the trim code that puts the bandwidth at 2 MHz, and with
 the reference placed 300 ps ahead of the first divider edge by a small
 placement deck (`bench/loop/README.rst`). In CI it runs 21 reference cycles
-and judges the last 10, which are not fully settled: a 31-cycle run read about
-6 ps under the whole 0.9 us loop at tt and ss with the pump before its
-cascodes. The same run is a phase step from lock, so the loop bench fits the
-model at its corner, locks it on the same band and trim, applies the same
-step, and prints the largest difference of the two responses, each about its
-own settled error, as a share of the step (`step_err_pct`).
+and judges the last 10. The same run is a phase step from lock, so the loop
+bench locks the model, fitted at its corner, on the same band and trim,
+applies the same step, and prints the largest difference of the two
+responses, each about its own settled error, as a share of the step
+(`step_err_pct`). The model's parameters come from the model bench's run at
+the same corner in the same sign-off run, where that has finished on the same
+netlist, so CI runs those decks once a corner.
 
-The whole 0.9 us loop (`make loop-full`) was started at tt, ss and ff on the
-cascoded pump beside this CI run and stopped after 70 minutes, because with
-it the CI run would not have finished in time. Its figures on the cascoded
-pump are not recorded yet; the pending list carries it.
+The loop settles with a static phase error: about -85 ps at tt, -35 ps at ss
+and -165 ps at ff, where the model, on the offset charge that the pump's
+decks measure, settles at +11 ps at tt. The cause is in the pump unit. Its
+path-mux gates take both detectors' signals, and when the late path's
+detector resets, about 1.4 ns after the early edge, it kicks the switch gates
+of every unit, although no unit is on that path at N = 24. The kick lands on
+the floating node under the sink's out cascode, which then refills from the
+summing node over the whole cycle, about 5 fC a cycle over sixteen units. The
+decks that measure the pump's offset charge fire both detectors on one edge,
+so neither the model nor bench `pump_filter` sees it. The mend is not built
+yet, and rows lock and lock_tt stay on the pending list with this reason.
+
+The whole 0.9 us loop (`make loop-full CORNER=tt`, bench `loop_full`, run at
+commit 21a1f08, which differs from 5fdfdd7 in the model's offset sign and in
+the benches' run control only) reads 80.8 ps over its last 20 of 45 cycles
+(mean -70.3 ps), a match of 7.9% over 44 cycles and 8.03 mW, in 5495 CPU s. It
+has not run at ss and ff on the cascoded pump.
 
 Other figures of the same CI run:
 
@@ -180,56 +195,63 @@ Other figures of the same CI run:
 |---|---|---|---|---|
 | ring gain at the 1.2 GHz band from the model's tuning table, MHz/V | 243 | 212 | 288 | schematic, model |
 | tuning path's pole, MHz | 29.0 | 17.5 | 83.5 | schematic, model |
-| pump charge per unit of edge offset into the filter, against its DC charge | 0.868 | 0.797 | 0.912 | schematic, model |
-| pump offset charge, fC | -1.5 | -3.8 | 2.2 | schematic, model |
+| pump charge per unit of edge offset into the filter, against its DC charge | 0.869 | 0.804 | 0.916 | schematic, model |
+| pump offset charge, fC (positive when the up side wins) | -1.4 | -3.8 | 3.0 | schematic, model |
 | ring phase noise at 1 MHz, dBc/Hz | -79.8 | | | estimate, model |
-| jitter by source: ring, op-amp, bias, pump, reference, residue, ps | 20.2, 0.9, 0.8, 0.4, 0.3, 0.2 | | | estimate, model |
-| kick coverage of a ring period | 0.961 | 0.960 | | schematic, model |
-| loop band, trim and preset vctrl | 6, 11, 0.896 V | 0, 15, 0.952 V |  | schematic, loop |
-| loop power at 1.2 GHz, mW | 8.05 | 7.22 |  | schematic, loop |
+| jitter by source: ring, op-amp, bias, pump, reference, residue, ps | 18.8, 0.9, 0.7, 0.4, 0.3, 0.3 | | | estimate, model |
+| kick coverage of a ring period | 0.961 | 0.960 | 0.960 | schematic, model |
+| loop band, trim and preset vctrl | 6, 11, 0.896 V | 0, 15, 0.952 V | 15, 6, 0.923 V | schematic, loop |
+| loop power at 1.2 GHz, mW | 8.08 | 7.24 | 9.17 | schematic, loop |
 | pump zero-offset charge into the filter, fC | 1.5 | 1.1 | 1.9 | schematic, pump_filter |
 
 CPU time of each CI bench at each corner, in seconds on one core, from the
-clean-clone CI run (eight cores, loaded by that run itself, so each figure reads about twice a quiet machine's):
+same clean-clone CI run (eight cores, with up to three other simulations on
+the machine during its first 45 minutes):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop, with the model's parameters and match | 4268 | 3739 | not finished |
-| dac | 1169 | 1009 | 1939 |
-| vco | 170 | 163 | 227 |
-| drift | 242 | 214 | 234 |
-| bias | 34 | 32 | 50 |
-| filter_ac | not finished | 1 | not finished |
-| pump_filter | 261 | 239 | 287 |
-| model, nominal run | 395 | 344 | 442 |
-| model, 105 C run | 332 | 323 | 332 |
-| model, five mismatch samples together | 1716 | 1592 | 2001 |
-| logic (no corner) | 338 | no corner | no corner |
-| behavioural (no corner) | not finished | no corner | no corner |
+| loop, with the model's match | 2567 | 2310 | 3061 |
+| dac | 1083 | 923 | 1741 |
+| vco | 147 | 139 | 198 |
+| drift | 237 | 224 | 221 |
+| bias | 21 | 19 | 40 |
+| filter_ac | ss only | 1 | ss only |
+| pump_filter | 237 | 229 | 243 |
+| model, nominal run | 309 | 253 | 355 |
+| model, 105 C run (row relock, no decks yet) | 0 | 0 | 0 |
+| model, five mismatch samples together | 1342 | 1277 | 1674 |
+| logic (no corner) | 364 | no corner | no corner |
+| behavioural (no corner) | 66 | no corner | no corner |
 
-The benches above took 368 CPU minutes in all where they finished (the
-three fault runs and the build come on top), far over the 240 that CI must keep
-to, which the pending list records. The loop is set by its 31 reference
-cycles of the whole transistor loop, which the model's match needs; the model
-bench runs 21 times. The block sweeps of the divider, retimer, pump, op-amp
-and output buffer take 6 to 26 CPU minutes each and run as make targets
-(`bench/blocks.toml`) outside CI.
+The benches took 321 CPU minutes in all, and the whole run, with the build,
+the tests and the three fault runs, 356 CPU minutes (`times` at the end of
+`.ci/run`) in 83 minutes. That is still over the 240 that CI must keep to,
+which the pending list records. Against the clean-clone CI run of 1991981 the loop
+bench fell from about 70 to 38 to 51 CPU minutes a corner: 21 reference cycles
+instead of 31, and the model's parameters taken from the model bench's run at
+the same corner instead of its decks run again. The model bench's 105 °C runs,
+which serve only the unbuilt relock case, run nothing, its pump deck takes
+long steps between the pulses, and its decks run one at a time. The loop
+deck (1835 to 2383 CPU s) and the dac bench's sequence deck are about
+13,500 equations each, most of them the sixteen pump units, and their steps
+are set by the ring's edges. The block sweeps of the divider, retimer, pump,
+op-amp and output buffer take 6 to 26 CPU minutes each and run as make
+targets (`bench/blocks.toml`) outside CI.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part of the
 specification that is not built yet, each with its reason, and CI prints it.
-The rows still missed are lock at tt on the cascoded pump (84.2 ps, cause not found yet), the jitter (the ring's bias noise, now estimated at
-20.3 ps with the kicks on the ring's own period), the model's match to the
-transistor step, the least bandwidth at ss (the pump delivers 0.80 of its DC
-charge into the filter there, and the trim does not count that), and the
-ring's drift and tuning margin at ss, with their attempts in doc/attempts.
-The hold bench and the model's standby case (row relock), the retimer layout
-(row ref_spur), the logic flow and the datasheet are still to come. The logic
-bench prints its nine listed misses, each held at its figure: the six trim
-cases at ss that the pump's charge gain leaves under 1.6 MHz, and three older
-misses on hand-made tables. The block sweeps at the crossings
-(doc/blocks.rst) left the detector's complement skew, the output buffer's
-power at ff with res and cap high and the retimer's latency at ss and -40 C
-slightly outside their budgets, which the list also carries. CI takes far more
-than its 240 CPU minutes, with the cost of each bench in the table above.
+The rows still missed are lock at every corner (the pump's charge from the
+late detector, above), the jitter (the ring's bias noise, estimated at
+18.8 ps), and the ring's drift and tuning margin at ss, with their attempts in
+doc/attempts. The hold bench and the model's standby case (row relock), the
+retimer layout (row ref_spur), the logic flow and the datasheet are still to
+come. The logic bench prints its five listed misses, each held at its figure:
+one trim case at ss and one on the hand-made ff table at the lowest ring gain
+of the sweep, and three older misses on hand-made tables. The block sweeps at
+the crossings (doc/blocks.rst) left the detector's complement skew, the
+output buffer's power at ff with res and cap high and the retimer's latency
+at ss and -40 C slightly outside their budgets, which the list also carries.
+CI takes more than its 240 CPU minutes, with the cost of each bench in the
+table above.
