@@ -171,9 +171,9 @@ responses, each about its own settled error, as a share of the step
 the same corner in the same sign-off run, where that has finished on the same
 netlist, so CI runs those decks once a corner.
 
-The loop settles with a static phase error: about -85 ps at tt, -35 ps at ss
+The loop settles with a static phase error: about -84 ps at tt, -37 ps at ss
 and -165 ps at ff, where the model, on the offset charge that the pump's
-decks measure, settles at +11 ps at tt. The cause is in the pump unit. Its
+decks measure, settles at +10 ps at tt. The cause is in the pump unit. Its
 path-mux gates take both detectors' signals, and when the late path's
 detector resets, about 1.4 ns after the early edge, it kicks the switch gates
 of every unit, although no unit is on that path at N = 24. The kick lands on
@@ -184,8 +184,8 @@ so neither the model nor bench `pump_filter` sees it. The mend is not built
 yet, and rows lock and lock_tt stay on the pending list with this reason.
 
 The whole 0.9 us loop (`make loop-full CORNER=tt`, bench `loop_full`, run at
-commit 21a1f08, which differs from 5fdfdd7 in the model's offset sign and in
-the benches' run control only) reads 80.8 ps over its last 20 of 45 cycles
+commit 21a1f08, which differs from 5fdfdd7 in the model's offset sign, the
+step of the model bench's pump deck and the benches' run control) reads 80.8 ps over its last 20 of 45 cycles
 (mean -70.3 ps), a match of 7.9% over 44 cycles and 8.03 mW, in 5495 CPU s. It
 has not run at ss and ff on the cascoded pump.
 
