@@ -383,3 +383,10 @@ Model, logic bench and CI
   offset charge. The transistor loop's static error of about -85 ps at tt
   comes from a charge that neither deck of the pump measures (pending list,
   lock_tt).
+- With the cascoded pump the transistor loop settles about -84 ps from zero
+  at tt (loop bench in the clean-clone CI run of 5fdfdd7, schematic). The
+  late path's detector resets about 1.4 ns after the early edge and kicks the
+  switch gates of every unit through its path mux, and the floating node
+  under the sink's out cascode then refills from the summing node, about
+  5 fC a cycle. The fix is not built: wider sink dummies broke the pump's
+  charge row at ss (lock attempt 2), and rows lock and lock_tt stay pending.
