@@ -25,6 +25,45 @@ case $(basename "$run") in
     exit 0 ;;
 esac
 
+# Row frac_spur_gain counts the mismatch of the pump units and the two paths,
+# which each run's own units and divider decks carry. The other parameter
+# decks (ring tuning and pole, pump charge, trim and filter) run on the
+# corner's header without mismatch, once a corner in a sign-off run: the first
+# model run at the corner runs them and leaves their logs beside its folder,
+# and the others wait for that and take them. The seed does not count there,
+# as no deck draws a random number with the mismatch off.
+corner_header=$header
+if [ -n "$seed" ]; then
+  sed -e "1c * $corner" -e 's/^\.param MC_MM_SWITCH=1$/.param MC_MM_SWITCH=0/' -e '/^\.option seed=/d' \
+    "$header" > nominal_header.spice
+  { grep -qx '\.param MC_MM_SWITCH=0' nominal_header.spice && ! grep -qi 'seed' nominal_header.spice; } \
+    || { echo "cannot turn the mismatch of $header off" >&2; exit 1; }
+  corner_header=$run/nominal_header.spice
+fi
+corner_models() {
+  header=$corner_header models
+}
+corner_logs=(tune_low.log tune_high.log pole.log pole.txt pump.log trim.log filter.log)
+corner_share=$run/../corner_decks_$corner
+corner_inputs() {
+  tail -n +2 "$cells"
+  grep -v '^\.option seed=' "$corner_header"
+  cat "$root/bench/model/run.sh" "$root/ip/cp_dac.sp" "$root/ip/loop_filter.sp" \
+    "$root/ip/mikal_analog.sp" "$root/bench/lib/drivers.sp"
+}
+corner_shared=0
+if ((params_only == 0)); then
+  exec 8>> "$corner_share.lock"
+  flock -x 8
+  if [ -s "$corner_share/inputs" ] && cmp -s "$corner_share/inputs" <(corner_inputs); then
+    for log in "${corner_logs[@]}"; do
+      cp "$corner_share/$log" .
+    done
+    corner_shared=1
+    flock -u 8
+  fi
+fi
+
 half=$(calc "$vdd / 2")
 fref=50e6
 target=1.1625e9
@@ -109,7 +148,7 @@ tune_deck() {
   local band point
   cat <<EOF
 * ring frequency against band and Vctrl
-$(models)
+$(corner_models)
 vctrl vctrl 0 0.4
 $(ring_circuit)
 .control
@@ -219,7 +258,7 @@ pump_deck() {
   phb="0 {vdd} $(pulse 6.86e-9 2e-9) $(pulse "20.86e-9 + $gain_offset" 2e-9) $(pulse 30.86e-9 2e-9)"
   cat <<EOF
 * pump units, detector overlap, offset charge and charge gain into the loop filter
-$(models)
+$(corner_models)
 $op_start
 .options trtol=1
 vdd vdd 0 {vdd}
@@ -307,7 +346,7 @@ pump_deck > pump.sp
 trim_deck() {
   cat <<EOF
 * unit current against trim code, and the Vr taps
-$(models)
+$(corner_models)
 $op_start
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
@@ -374,7 +413,7 @@ filter_deck() {
   local part
   cat <<EOF
 * filter parts, loaded op-amp GBW, slew rate and swing
-$(models)
+$(corner_models)
 $op_start
 vdd vdd 0 {vdd}
 vvr vr 0 {vdd/2}
@@ -508,7 +547,7 @@ if ((params_only == 0)) && [ -n "$seed" ]; then
   model_cases=(spur)
 fi
 
-spice_each tune_low.sp tune_high.sp
+((corner_shared)) || spice_each tune_low.sp tune_high.sp
 measured tune_low.sp tune_high.sp
 
 # the table, and the band and Vctrl nearest the target. Period is affine in
@@ -561,7 +600,7 @@ pole_fit=25e-9
 pole_deck() {
   cat <<EOF
 * ring tuning pole from a Vctrl step
-$(models)
+$(corner_models)
 $(ring_supplies)
 vheld held 0 $vsel
 vstepped stepped 0 pwl(0 $vsel $pole_start $vsel $(calc "$pole_start + 20e-12") $(calc "$vsel + $pole_step"))
@@ -615,8 +654,18 @@ EOF
 }
 divider_deck > divider.sp
 
-spice_each pole.sp pump.sp
-measured pole.sp pump.sp
+if ((corner_shared == 0)); then
+  spice_each pole.sp pump.sp trim.sp filter.sp
+fi
+measured pole.sp pump.sp trim.sp filter.sp
+if ((params_only == 0 && corner_shared == 0)); then
+  rm -rf "$corner_share.part" "$corner_share"
+  mkdir "$corner_share.part"
+  cp "${corner_logs[@]}" "$corner_share.part/"
+  corner_inputs > "$corner_share.part/inputs"
+  mv "$corner_share.part" "$corner_share"
+  flock -u 8
+fi
 
 # rising crossings of column $1 of a wrdata file
 edges() {
@@ -716,8 +765,6 @@ else
   spice_each divider.sp units.sp
   measured divider.sp units.sp
 fi
-spice_each trim.sp filter.sp
-measured trim.sp filter.sp
 
 # divider and retimer figures, from each divider edge: the last ring edge
 # before it, the first pha and phb edges after it
@@ -997,6 +1044,7 @@ echo "divider_edges_swap0 = $count0"
 echo "divider_edges_swap1 = $count1"
 echo "ring_table_error_pct = $table_error"
 echo "params_cpu_s = $params_cpu"
+echo "corner_decks_shared = $corner_shared"
 
 if ((params_only)); then
   echo "cpu_s = $cpu"
