@@ -137,7 +137,9 @@ sensitivities and device noise.
 | behavioural_spur_gain (own row) | at least 15 dB | 38.6 | no corner | no corner | behavioural |
 
 The frac_spur_gain figures are the least of five mismatch samples at each
-corner, each sample with sixteen units of its own. The model's bandwidth,
+corner, each sample with sixteen units and two retimed paths of its own. The
+samples take the ring, pump-charge, trim and filter decks of their corner
+without mismatch, which run once a corner (bench/model/README.rst). The model's bandwidth,
 margin and calibration figures come from a sweep of N = 16 to 24 with a pair
 across a band edge, in which the logic itself searches the band and trims the
 pump. Every target locks at every corner. The model takes the pump's charge
