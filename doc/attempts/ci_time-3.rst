@@ -43,7 +43,9 @@ and 4537 time points, against about 2000 CPU s and 26,000 points on
 transistors. The loop locked, but it settled at +90 ps where the
 transistor loop settles at -84 ps, so the digital chain is not yet fitted
 well enough (edge rates and drive of ``pha`` and ``phb``, the retimer's
-latency and path skew) to carry rows lock and model_match. With ten
+latency and path skew) to carry rows lock and model_match. With 80 ps edges
+on ``pha`` and ``phb`` instead of 20 ps it settled at +54 ps, so the edges
+account for part of the gap and not all of it. With ten
 transistor cycles started in lock beside it, as the specification asks, the
 pair would cost about 1400 CPU s a corner against about 2000, about 30 CPU
 minutes less over three corners.
