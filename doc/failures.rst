@@ -390,3 +390,9 @@ Model, logic bench and CI
   under the sink's out cascode then refills from the summing node, about
   5 fC a cycle. The fix is not built: wider sink dummies broke the pump's
   charge row at ss (lock attempt 2), and rows lock and lock_tt stay pending.
+- The first run of the model bench with shared corner decks ran them twice
+  at tt: a mismatch sample compared its header, with the mismatch switched
+  off and the seed line dropped, against the nominal run's, which carries a
+  seed line as well. The comparison now leaves seed lines out, since no deck
+  draws a random number with the mismatch off, and a sample's spur figure
+  reads the same whichever run ran the decks.
