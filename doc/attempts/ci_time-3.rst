@@ -45,7 +45,15 @@ transistor loop settles at -84 ps, so the digital chain is not yet fitted
 well enough (edge rates and drive of ``pha`` and ``phb``, the retimer's
 latency and path skew) to carry rows lock and model_match. With 80 ps edges
 on ``pha`` and ``phb`` instead of 20 ps it settled at +54 ps, so the edges
-account for part of the gap and not all of it. With ten
+account for part of the gap and not all of it. With the ring and divider
+digital and the retimer as transistors (1598 CPU s, 30,126 points, the
+retimer clocked by the digital ring through a bridge with 40 ps edges) it
+settled at -82.6 ps, as the transistor loop does. So the retimer's outputs
+take part in the static error, and a settling run needs either the
+transistor retimer, which gives back most of the saving, or a digital one
+fitted to it in the timing and shape of both outputs. In these runs the
+digital retimer's late output stays high 3.3 ns against 2.5 ns for the
+early one, while the transistor retimer holds both for 2.56 ns. With ten
 transistor cycles started in lock beside it, as the specification asks, the
 pair would cost about 1400 CPU s a corner against about 2000, about 30 CPU
 minutes less over three corners.
