@@ -98,8 +98,10 @@ failed stands in `signoff/pending` with its reason.
 Every figure below comes from the schematic (kit devices with junction areas
 and estimated wire loads) or from the model fitted to it, except the
 behavioural loop, which runs ideal models around the real loop logic. The
-figures of the first table come from the clean-clone CI run of commit 5fdfdd7,
-as `signoff run` printed them. No block is drawn yet, so no figure comes from
+figures of the first table come from the clean-clone CI run of commit 600af89,
+as `signoff run` printed them. They are those of the run of 5fdfdd7 except
+frac_spur_gain, whose samples now take the corner's ring and pump-charge
+decks without mismatch. No block is drawn yet, so no figure comes from
 an extracted layout. The model's jitter is an estimate from simulated
 sensitivities and device noise.
 
@@ -109,7 +111,7 @@ sensitivities and device noise.
 | range_high, highest frequency | at least 1.2 GHz | 1.602 | 1.285 | 1.988 | schematic, vco |
 | band_overlap, least overlap | at least 2% | 17.5 | 15.0 | 21.1 | schematic, vco |
 | jitter, 100 kHz to 25 MHz at N = 23.25 | at most 15 ps | 18.85 (missed) | tt only | tt only | model, model |
-| frac_spur_gain, least of five samples | at least 15 dB | 37.3 | 37.2 | 38.3 | model, model |
+| frac_spur_gain, least of five samples | at least 15 dB | 37.3 | 37.7 | 39.4 | model, model |
 | relock after 1 ms of standby | at most 3 us | not built | not built | not built | model |
 | ref_spur | at most -32 dBc | ss only | not built | ss only | extracted layout, refspur |
 | bandwidth_low after trim | at least 1.6 MHz | 1.79 | 1.70 | 1.95 | model, model |
@@ -207,37 +209,39 @@ Other figures of the same CI run:
 | pump zero-offset charge into the filter, fC | 1.5 | 1.1 | 1.9 | schematic, pump_filter |
 
 CPU time of each CI bench at each corner, in seconds on one core, from the
-same clean-clone CI run (eight cores, with up to three other simulations on
-the machine during its first 45 minutes):
+clean-clone CI run of 600af89 (eight cores, with one other simulation on the
+machine for about 38 of its 65 minutes):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop, with the model's match | 2567 | 2310 | 3061 |
-| dac | 1083 | 923 | 1741 |
-| vco | 147 | 139 | 198 |
-| drift | 237 | 224 | 221 |
-| bias | 21 | 19 | 40 |
+| loop, with the model's match | 2289 | 2075 | 2620 |
+| dac | 924 | 798 | 1582 |
+| vco | 118 | 147 | 190 |
+| drift | 180 | 179 | 170 |
+| bias | 21 | 17 | 29 |
 | filter_ac | ss only | 1 | ss only |
-| pump_filter | 237 | 229 | 243 |
-| model, nominal run | 309 | 253 | 355 |
+| pump_filter | 208 | 190 | 251 |
+| model, nominal run | 295 | 83 | 133 |
 | model, 105 C run (row relock, no decks yet) | 0 | 0 | 0 |
-| model, five mismatch samples together | 1342 | 1277 | 1674 |
-| logic (no corner) | 364 | no corner | no corner |
-| behavioural (no corner) | 66 | no corner | no corner |
+| model, five mismatch samples together | 398 | 430 | 695 |
+| logic (no corner) | 278 | no corner | no corner |
+| behavioural (no corner) | 65 | no corner | no corner |
 
-The benches took 321 CPU minutes in all, and the whole run, with the build,
-the tests and the three fault runs, 356 CPU minutes (`times` at the end of
-`.ci/run`) in 83 minutes. That is still over the 240 that CI must keep to,
-which the pending list records. Against the clean-clone CI run of 1991981 the loop
-bench fell from about 70 to 38 to 51 CPU minutes a corner: 21 reference cycles
-instead of 31, and the model's parameters taken from the model bench's run at
-the same corner instead of its decks run again. The model bench's 105 °C runs,
-which serve only the unbuilt relock case, run nothing, its pump deck takes
-long steps between the pulses, and its decks run one at a time. The loop
-deck (1835 to 2383 CPU s) and the dac bench's sequence deck are about
-13,500 equations each, most of them the sixteen pump units, and their steps
-are set by the ring's edges. The block sweeps of the divider, retimer, pump,
-op-amp and output buffer take 6 to 26 CPU minutes each and run as make
+The benches took 239 CPU minutes in all, and the whole run, with the build,
+the tests and the three fault runs (512 s on eight cores), 269 CPU minutes
+(`times` at the end of `.ci/run`) in 65 minutes. That is still over the 240
+that CI must keep to, which the pending list records with three attempts in
+doc/attempts. Against the run of 5fdfdd7 (356 CPU minutes) the model bench
+fell from 87 to 34 CPU minutes: its ring tuning, pole, pump-charge, trim and
+filter decks run once a corner without mismatch, and the five samples take
+their logs and run only their own units and divider decks. The loop deck
+(1677 to 2072 CPU s) and the dac bench's sequence deck are about 13,500
+equations each, most of them the sixteen pump units, and their steps are set
+by the ring's edges. A longer time step in the loop deck reads the static
+error 25 ps off for 12% less time, and a settling run on a digital ring,
+divider and retimer takes a sixth of the time but does not settle where the
+transistors do (doc/attempts). The block sweeps of the divider, retimer,
+pump, op-amp and output buffer take 6 to 26 CPU minutes each and run as make
 targets (`bench/blocks.toml`) outside CI.
 
 ## Open items
