@@ -44,8 +44,10 @@ transistors. The loop locked, but it settled at +90 ps where the
 transistor loop settles at -84 ps, so the digital chain is not yet fitted
 well enough (edge rates and drive of ``pha`` and ``phb``, the retimer's
 latency and path skew) to carry rows lock and model_match. With 80 ps edges
-on ``pha`` and ``phb`` instead of 20 ps it settled at +54 ps, so the edges
-account for part of the gap and not all of it. With the ring and divider
+on ``pha`` and ``phb`` instead of 20 ps it settled at +54 ps, and with the
+digital outputs driving ``pha`` and ``phb`` through the kit buffers of the
+benches (``bench_buf``) at +22 ps, so the edges account for part of the gap
+and not all of it. With the ring and divider
 digital and the retimer as transistors (1598 CPU s, 30,126 points, the
 retimer clocked by the digital ring through a bridge with 40 ps edges) it
 settled at -82.6 ps, as the transistor loop does. So the retimer's outputs
