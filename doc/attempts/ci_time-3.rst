@@ -38,32 +38,39 @@ digital models joined digitally (a ``d_osc`` ring tuned through a 29 MHz
 pole at 243 MHz/V about the preset, a ``d_state`` divider at N = 24 and the
 retimer's flops and swap mux), so that the analog solver sees only the
 reference, ``pha`` and ``phb`` edges. Detectors, sixteen pump units, filter,
-bias and the loop logic stayed as they are. 21 reference cycles took 329 CPU s
-and 4537 time points, against about 2000 CPU s and 26,000 points on
-transistors. The loop locked, but it settled at +90 ps where the
-transistor loop settles at -84 ps, so the digital chain is not yet fitted
-well enough (edge rates and drive of ``pha`` and ``phb``, the retimer's
-latency and path skew) to carry rows lock and model_match. With 80 ps edges
-on ``pha`` and ``phb`` instead of 20 ps it settled at +54 ps, and with the
-digital outputs driving ``pha`` and ``phb`` through the kit buffers of the
-benches (``bench_buf``) at +22 ps, so the edges account for part of the gap
-and not all of it. With the ring and divider
-digital and the retimer as transistors (1598 CPU s, 30,126 points, the
-retimer clocked by the digital ring through a bridge with 40 ps edges) it
-settled at -82.6 ps, as the transistor loop does. So the retimer's outputs
-take part in the static error, and a settling run needs either the
-transistor retimer, which gives back most of the saving, or a digital one
-fitted to it in the timing and shape of both outputs. In these runs the
-digital retimer's late output stays high 3.3 ns against 2.5 ns for the
-early one, while the transistor retimer holds both for 2.56 ns. With ten
-transistor cycles started in lock beside it, as the specification asks, the
-pair would cost about 1400 CPU s a corner against about 2000, about 30 CPU
-minutes less over three corners.
+bias and the loop logic stayed as they are. Every run covers the same 21
+reference cycles and is read by the loop bench's readout:
+
+================================================ ======== ======= ===========
+Settling run (tt)                                largest  CPU s   settled
+                                                 step              error, ps
+================================================ ======== ======= ===========
+transistor loop (CI)                             20 ps    2179    -83.9
+digital ring and divider, transistor retimer     20 ps    1598    -82.6
+digital ring, divider and retimer                20 ps    1194    +39.3
+the same                                         1 ns     329     +86.5
+the same, 80 ps edges on ``pha`` and ``phb``     1 ns     229     +53.7
+the same, kit buffers driving ``pha``, ``phb``   1 ns     330     +21.9
+================================================ ======== ======= ===========
+
+With the transistor retimer the digital ring and divider settle where the
+transistor loop does, so the retimer's outputs take part in the static
+error. The digital retimer settles 122 ps away from it at the same step, and
+the edge rate and drive of its outputs move that by tens of picoseconds.
+A 1 ns step, which gives the sixth of the CPU time, reads the static error
+47 ps off by itself. In these runs the digital retimer's late output stays
+high 3.3 ns against 2.5 ns for its early one, while the transistor retimer
+holds both for 2.56 ns.
+
+So a settling run saves time only with a step well above 20 ps and a
+digital retimer fitted to the transistor one in the timing and shape of both
+outputs, and neither is shown yet. At a 20 ps step it costs 1194 CPU s, and
+with the ten transistor cycles started in lock that the specification asks
+beside it the pair would cost about as much as the single transistor loop.
 
 Result
 ------
 
-CI stays over 240 CPU minutes: about 306 after attempt 2 (the figure of the
-next clean-clone run is in the README's CPU table). The remaining lever is
-the settling run above, once its chain is fitted to the transistor blocks at
-each corner.
+CI stays over 240 CPU minutes: 269 in the clean-clone CI run of 600af89,
+after attempt 2 (the README's CPU table). Neither lever above lowers it
+without moving the loop's figures.

@@ -238,9 +238,10 @@ their logs and run only their own units and divider decks. The loop deck
 (1677 to 2072 CPU s) and the dac bench's sequence deck are about 13,500
 equations each, most of them the sixteen pump units, and their steps are set
 by the ring's edges. A longer time step in the loop deck reads the static
-error 25 ps off for 12% less time, and a settling run on a digital ring,
-divider and retimer takes a sixth of the time but does not settle where the
-transistors do (doc/attempts). The block sweeps of the divider, retimer,
+error 25 ps off for 12% less time. A settling run on a digital ring, divider
+and retimer costs 55% of the transistor loop at the same step and settles
+122 ps away from it, while with the transistor retimer it settles where the
+transistor loop does (doc/attempts). The block sweeps of the divider, retimer,
 pump, op-amp and output buffer take 6 to 26 CPU minutes each and run as make
 targets (`bench/blocks.toml`) outside CI.
 
