@@ -191,7 +191,9 @@ The whole 0.9 us loop (`make loop-full CORNER=tt`, bench `loop_full`, run at
 commit 21a1f08, which differs from 5fdfdd7 in the model's offset sign, the
 step of the model bench's pump deck and the benches' run control) reads 80.8 ps over its last 20 of 45 cycles
 (mean -70.3 ps), a match of 7.9% over 44 cycles and 8.03 mW, in 5495 CPU s. It
-has not run at ss and ff on the cascoded pump.
+ran at ss on commit fba7a67 (the circuits of 21a1f08):
+37.7 ps over its last 20 of 45 cycles (mean -31.5 ps), a match of 12.3% over
+44 cycles and 7.20 mW, in 4104 CPU s. It has not finished at ff.
 
 Other figures of the same CI run:
 
