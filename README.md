@@ -193,7 +193,8 @@ step of the model bench's pump deck and the benches' run control) reads 80.8 ps 
 (mean -70.3 ps), a match of 7.9% over 44 cycles and 8.03 mW, in 5495 CPU s. It
 ran at ss on commit fba7a67 (the circuits of 21a1f08):
 37.7 ps over its last 20 of 45 cycles (mean -31.5 ps), a match of 12.3% over
-44 cycles and 7.20 mW, in 4104 CPU s. It has not finished at ff.
+44 cycles and 7.20 mW, in 4104 CPU s, and at ff on the same commit 167.7 ps
+(mean -136.9 ps, missed), a match of 6.6% and 9.12 mW, in 5295 CPU s.
 
 Other figures of the same CI run:
 
