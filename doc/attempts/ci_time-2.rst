@@ -30,5 +30,5 @@ same whether it ran the corner decks itself or took them: sample 2 read
 38.19 dB in a first run, where it ran them because the comparison still
 counted the nominal header's seed line, and 38.19 dB again when it took them
 from the nominal run.
-Over three corners this is about 50 CPU minutes less, to about 306 CPU
-minutes for the whole CI run, still over 240.
+In the clean-clone CI run of 600af89 the model bench took 34 CPU minutes
+against 87, and the whole run 269 CPU minutes (``times``), still over 240.
