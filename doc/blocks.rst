@@ -197,6 +197,85 @@ ratios and 6% of the gains are numerical.
 
 - CMOS buffer into 0.5 pF. ``en = 0`` holds ``out`` low.
 
+Retimer layout
+--------------
+
+The retimer is the first block drawn, because its two mux flops set the path
+mismatch that the DAC cannot cancel. ``layout/retimer.py`` draws it with
+``klayout.db`` on the kit's layers (``make layout`` writes
+``build/layout/retimer.gds``, and ``make layout-png`` renews
+``doc/retimer_layout.png``). Each leaf subcircuit is one cell, 5 um tall, on a
+column template in which diffusion contacts and gates alternate on a 0.36 um
+pitch. The vdd and vss rails run on met1 with their taps under them, and the
+nets inside a cell use ten met1 tracks. The top places the cells in three rows
+(gates, flops and latch, then the five mux flops) and wires them on met3
+tracks, with met2 drops to the pins and met4 risers between rows, all at
+coordinates listed in the script. The flops of ``pha`` and ``phb`` are mirror
+images about the centre of FF5, as are the delay flop and its spare, and
+``e0`` and ``e1`` run to the same length between two copies of the static
+``rstb``. The block is 70.8 by 17.0 um (1205.7 um2).
+
+``signoff/retimer.toml`` judges the block: zero errors in the kit's KLayout
+deck and in Magic's rules, a match of the extracted netlist with
+``ip/retimer.sp``, and row ``hold_changes`` on the extracted netlist. The
+benches of ``signoff/mikal.toml`` that list the retimer simulate its extracted
+netlist (capacitance only). The planted fault ``retimer_clock_via`` leaves out
+the via between the clock track and the drop to the phase-A mux flop, which
+LVS reports.
+
+Drawn wiring against the estimates that the schematic carried before:
+
+=============== ============ ===========
+Net             Drawn, fF    Estimate
+=============== ============ ===========
+ck, ckb         79.3, 83.2   8, 8
+e0, e1          18.0, 18.0   4, 4
+sdn, sdp        23.0, 22.4   3, 4
+divd            13.6         3
+sel_r           12.1         3
+=============== ============ ===========
+
+The extracted ``divd`` at first took 268 ps from ``divp`` at ss, against
+106 ps on the schematic without wire loads. That moved the FF4 pair's own
+decision point into the range where the arbiter selects it, so at a divider
+phase near 320 ps the latency stepped by a ring period with no change of the
+pick. ``xd4`` is now the wider inverter, which gives 200 ps, and the latency
+again steps only where the select changes (coarse sweep at ss, extracted).
+The clock nets carry about twice the load that the ``inv6`` drivers were sized
+for, so ``ck`` rises 230 ps after ``vco`` at ss, against 119 ps on the
+schematic without wire loads.
+
+The arbiter's decision points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The select register takes the majority of the last two picks and its own
+state, so it changes only when two picks in a row agree. Bench ``hold`` holds
+the divider at five phases 1 ps apart across each decision point, three
+reference periods each, with the ring at 1.2 GHz and N = 8. It counts changes
+of the pick within a phase, changes of the select beyond the one at each
+point, and latency steps other than the one at FF2's point. The decision
+points come from ``make retimer-points CORNER=ss`` (``bench/retimer_points.sp``,
+a sweep of a fortieth of a ring period and then of 1 ps a reference period)
+and are parameters of each corner in ``signoff/retimer.toml``. If the block
+moves them, the windows no longer cross them and the bench prints no figure.
+
+On the extracted block (``make retimer-points`` and ``signoff sim
+signoff/retimer.toml hold`` at each corner, one run each):
+
+=========================================== ============ ============
+Figure                                      ss           ff
+=========================================== ============ ============
+FF2's decision point, after the ring's edge 426.58 ps    460.25 ps
+FF1's decision point                        750.92 ps    806.58 ps
+changes, row ``hold_changes``               0            0
+latency over the windows, ring periods      3.27 to 4.27 2.92 to 3.92
+CPU time of bench ``hold``                  226 s        234 s
+=========================================== ============ ============
+
+The same bench on the schematic from before the change, at ss with its points
+at 317.4 and 671.6 ps, counted OLDCOUNT changes: the pick alternated every
+period at FF2's point, and the latency with it.
+
 Crossings
 ---------
 

@@ -93,8 +93,9 @@ No.  Failing case                                     Severity      Fix         
      at N = 24                                        unproven
 21   a DIV write while locked or in standby keeps     lock lost     an accepted change of N clears lock and reruns row logic_bench (logic_div_change, while
      the old band                                                   band search and trim                           running and in standby)
-22   the drawn retimer has no DRC or LVS in a         layout        a configuration of kind analog for it          not built yet (retimer layout)
-     configuration of kind models                     faults pass
+22   the drawn retimer has no DRC or LVS in a         layout        a configuration of kind analog for it          signoff/retimer.toml: DRC, LVS and row
+     configuration of kind models                     faults pass                                                  ``hold_changes`` on the extracted retimer;
+                                                                                                                   fault retimer_clock_via (LVS)
 ==== ================================================ ============= ============================================== ==============================================
 
 Model and block runs
@@ -159,8 +160,8 @@ No.  Failing case                                     Severity      Fix         
      periods
 41   a cascode between source and steering pair       misses row 8  as 28                                          as 28
      leaves the pair's common node on the output
-42   ss, divider edge 315 ps after the ring's edge:   a ring        not built yet (the retimer's arbiter comes     not built yet
-     the retimer's pick alternates every reference    period of     before its layout)
-     period                                           error at
-                                                      25 MHz
+42   ss, divider edge 315 ps after the ring's edge:   a ring        the select register takes a pick only when     row ``hold_changes`` (signoff/retimer.toml):
+     the retimer's pick alternates every reference    period of     two in a row agree (majority with its own      five phases 1 ps apart across each decision
+     period                                           error at      state), on select clocks buffered apart from   point, three periods each, at ss and ff on
+                                                      25 MHz        ``divp``                                       the extracted block
 ==== ================================================ ============= ============================================== ==============================================

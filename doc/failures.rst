@@ -396,3 +396,14 @@ Model, logic bench and CI
   seed line as well. The comparison now leaves seed lines out, since no deck
   draws a random number with the mismatch off, and a sample's spur figure
   reads the same whichever run ran the decks.
+- With the divider held 315 ps after the ring's rising edge at ss, the
+  retimer's pick alternated every reference period, and with it the latency
+  by one ring period (design review, finding 42). The select register took a
+  new pick at every divider edge, and its own clock load on ``divp`` moved
+  FF2's decision by about 3 ps, which was enough to flip the next pick. The
+  select register now takes the majority of the last two picks and its own
+  state, so it changes only when two picks in a row agree, and it and the
+  two pick flops run on their own buffers from ``div``. On the schematic
+  before the change, bench ``hold`` (signoff/retimer.toml) counted 24
+  changes at ss with the decision points at 317.4 and 671.6 ps.
+

@@ -1,4 +1,5 @@
 * retimer: dual-edge divider retiming with load-matched phase swap
+* Drawn by layout/retimer.py, so the extracted netlist carries its wiring.
 
 * minimum inverter
 .subckt retimer_inv a y vdd vss
@@ -30,7 +31,20 @@ xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 
 xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
-cw_x x vss 2f
+.ends
+
+* inverting majority, for the select register's vote
+.subckt retimer_maj a b c y vdd vss
+xna y a x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a reference period to settle
+xnb x1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnc y c x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnd x2 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xne x2 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpa y a y1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
+xpb y1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
+xpc y c y2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
+xpd y2 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
+xpe y2 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
 .ends
 
 * transmission-gate flip-flop, rising edge, clear while rstb is low
@@ -50,11 +64,6 @@ xk2 q rstb sf vdd vss retimer_nand2
 xt4n sf ckb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
 xt4p sf ck s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
 
-cw_m m vss 2f
-cw_mb mb vss 2f
-cw_mf mf vss 2f
-cw_s s vss 2f
-cw_sf sf vss 2f
 .ends
 
 * transmission-gate latch, open while ck is high, clear while rstb is low
@@ -67,9 +76,6 @@ xt2n lf ckb l vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xt2p lf ck l vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
 xon q lb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the FF5 master within a short low phase
 xop q lb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ charges the FF5 master within a short low phase
-cw_l l vss 2f
-cw_lb lb vss 2f
-cw_lf lf vss 2f
 .ends
 
 * mux flip-flop, rising edge, clear while rstb is low
@@ -99,14 +105,6 @@ xt4p sf ck s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xo1 qi qn vdd vss retimer_inv2
 xo2 qn q vdd vss retimer_inv4
 
-cw_x x vss 2f
-cw_m m vss 2f
-cw_mb mb vss 2f
-cw_mf mf vss 2f
-cw_s s vss 2f
-cw_qi qi vss 2f
-cw_sf sf vss 2f
-cw_qn qn vss 2f
 .ends
 
 * Divider retiming and phase swap after "A Dual Band 1.8GHz/900MHz, 750kb/s
@@ -120,11 +118,12 @@ xc2 ckn ck vdd vss retimer_inv6
 xc3 ckn ckd vdd vss retimer_inv4
 xc4 ckd ckb vdd vss retimer_inv6
 
-* divider input and tdel
+* divider input and tdel. divd crosses the block to the FF4 pair (14 fF drawn),
+* so xd4 is the wider inverter, which keeps tdel near 0.1 ns at ss.
 xd1 div divn vdd vss retimer_inv2
 xd2 divn divp vdd vss retimer_inv2
 xd3 divp dl1 vdd vss retimer_inv
-xd4 dl1 divd vdd vss retimer_inv
+xd4 dl1 divd vdd vss retimer_inv2
 
 * reset and swap select
 xr1 rst rstn vdd vss retimer_inv
@@ -142,11 +141,21 @@ xff2 divp ckb ck rstb q2 vdd vss retimer_dff
 xa1 q1 g2n g1n vdd vss retimer_nand2
 xa2 q2 g1n g2n vdd vss retimer_nand2
 
-* FF3 takes the arbiter on the falling divider edge. The select register
-* passes it on at the next rising one, while both FF5 inputs are low, so
-* the select never switches under a pulse.
-xff3 g1n divn divp rstb pick vdd vss retimer_dff
-xsel pick divp divn rstb sel_r vdd vss retimer_dff
+* select clocks, buffered apart from divp so that the select register's
+* switching does not move the edge that FF1 and FF2 sample
+xe1 div sdn vdd vss retimer_inv2
+xe2 sdn sdp vdd vss retimer_inv2
+
+* FF3 takes the arbiter on the falling divider edge, and the flop after it
+* keeps the pick before. The select register takes their majority with its
+* own state at the next rising edge, while both FF5 inputs are low: it
+* changes only when two picks in a row agree, so a divider phase at a
+* decision point cannot make it alternate.
+xff3 g1n sdn sdp rstb pick vdd vss retimer_dff
+xpk pick sdn sdp rstb pick_d vdd vss retimer_dff
+xvote pick pick_d sel_r vote_b vdd vss retimer_maj
+xvi vote_b vote vdd vss retimer_inv
+xsel vote sdp sdn rstb sel_r vdd vss retimer_dff
 xseli sel_r sel_f vdd vss retimer_inv
 
 * FF4 pair on the delayed divider
@@ -168,34 +177,4 @@ xff7 e1 e1 vss vdd ck ckb rstb spare vdd vss retimer_mdff
 xma e0 e1 sw swb ck ckb rstb pha vdd vss retimer_mdff
 xmb e1 e0 sw swb ck ckb rstb phb vdd vss retimer_mdff
 
-* wiring estimate
-cw_ckn ckn vss 2f
-cw_ck ck vss 8f
-cw_ckd ckd vss 2f
-cw_ckb ckb vss 8f
-cw_divn divn vss 3f
-cw_divp divp vss 4f
-cw_dl1 dl1 vss 2f
-cw_divd divd vss 3f
-cw_rstn rstn vss 2f
-cw_rstp rstp vss 2f
-cw_rstb rstb vss 10f
-cw_swn swn vss 2f
-cw_sw sw vss 3f
-cw_swb swb vss 3f
-cw_q1 q1 vss 3f
-cw_q2 q2 vss 3f
-cw_g1n g1n vss 3f
-cw_g2n g2n vss 2f
-cw_pick pick vss 2f
-cw_sel_r sel_r vss 3f
-cw_sel_f sel_f vss 2f
-cw_q4r q4r vss 2f
-cw_q4f q4f vss 2f
-cw_q4l q4l vss 2f
-cw_e0 e0 vss 4f
-cw_e1 e1 vss 4f
-cw_spare spare vss 2f
-cw_pha pha vss 2f
-cw_phb phb vss 2f
 .ends

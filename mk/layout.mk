@@ -1,0 +1,21 @@
+# drawn blocks: the retimer, written into build/layout/
+
+PYTHON_EXE ?= python3
+LAYOUT_BUILD := $(BUILD)/layout
+
+.PHONY: layout layout-png retimer-points
+all: layout
+
+layout: $(LAYOUT_BUILD)/retimer.gds
+
+$(LAYOUT_BUILD)/retimer.gds: $(ROOT)/layout/retimer.py $(ROOT)/ip/retimer.sp
+	$(PYTHON_EXE) $(ROOT)/layout/retimer.py
+
+# the committed picture in doc/
+layout-png: $(ROOT)/layout/retimer.py $(ROOT)/ip/retimer.sp
+	$(PYTHON_EXE) $(ROOT)/layout/retimer.py --png
+
+# the arbiter's decision points on the extracted retimer, for the corner
+# parameters of signoff/retimer.toml: make retimer-points CORNER=ss
+retimer-points: layout
+	signoff sim bench/blocks.toml retimer_points --corner $(CORNER)
