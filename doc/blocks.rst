@@ -217,11 +217,13 @@ images about the centre of FF5, as are the delay flop and its spare, and
 
 ``signoff/retimer.toml`` judges the block: zero errors in the kit's KLayout
 deck and in Magic's rules, a match of the extracted netlist with
-``ip/retimer.sp``, and row ``hold_changes`` on the extracted netlist. The
-benches of ``signoff/mikal.toml`` that list the retimer simulate its extracted
+``ip/retimer.sp`` less its ``cw_*`` wire estimates (``make layout`` writes that
+copy to ``build/layout/lvs/``), and row ``hold_changes`` on the extracted
 netlist (capacitance only). The planted fault ``retimer_clock_via`` leaves out
 the via between the clock track and the drop to the phase-A mux flop, which
-LVS reports.
+LVS reports. The benches of ``signoff/mikal.toml`` still simulate the
+retimer's schematic with its estimates, because the drawn block misses row
+dac_cancel at tt and ff (below and in the pending list).
 
 Drawn wiring against the estimates that the schematic carried before:
 
@@ -243,7 +245,21 @@ pick. ``xd4`` is now the wider inverter, which gives 200 ps, and the latency
 again steps only where the select changes (coarse sweep at ss, extracted).
 The clock nets carry about twice the load that the ``inv6`` drivers were sized
 for, so ``ck`` rises 230 ps after ``vco`` at ss, against 119 ps on the
-schematic without wire loads.
+schematic without wire loads, and ``ckb`` trails ``ck`` by 83 ps instead of
+43 ps.
+
+Bench dac on the drawn block (``signoff sim`` with the retimer's layout key,
+one run a corner) met every row at ss (dac_cancel 21.96 dB, before ``xd4``
+was widened) and missed dac_cancel at tt (-2.66 dB) and ff (-3.99 dB). At tt
+the divider's edge lands 507 to 515 ps after the ring's, near FF2's decision
+point, and in the cycle whose modulus moves it by 8 ps the latency stepped by
+a ring period while the select still held the other path. The held path thus
+decides only a few picoseconds past FF2's point on the drawn block. The same
+bench on the schematic with the new select met dac_cancel at tt (19.59 dB)
+and ss (19.78 dB). At ff the select's reset state lasted into
+the first judged cycle, since it now takes two agreeing picks. The benches of
+``signoff/mikal.toml`` therefore still simulate the schematic, and the pending
+list carries the drawn block's return to the loop.
 
 The arbiter's decision points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

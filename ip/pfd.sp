@@ -92,7 +92,10 @@ xrst rst rst_b vdd vss pfd_inv
 xa ref pha rst_b upa upa_b dna dna_b qua qda vdd vss pfd_core
 xb ref phb rst_b upb upb_b dnb dnb_b qub qdb vdd vss pfd_core
 
-* late flag
+* late flag. The kit's res_xhigh_po carries voltage coefficients that allow a
+* second DC solution with rc near -255 V, which the loop's placement deck found
+* with the drawn retimer; the nodeset keeps the operating point off it.
+.nodeset v(rc)=0 v(ramp)=0
 xany qua qda idle vdd vss pfd_nor2
 xmch rc idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small next to the resistor
 xrlate rc ramp vss sky130_fd_pr__res_xhigh_po w=0.35 l=16 $ with cramp, 5 ns to mid-rail at tt and 3.8 ns at the fastest crossing, above the widest pulse in lock

@@ -6,10 +6,15 @@ LAYOUT_BUILD := $(BUILD)/layout
 .PHONY: layout layout-png retimer-points
 all: layout
 
-layout: $(LAYOUT_BUILD)/retimer.gds
+layout: $(LAYOUT_BUILD)/retimer.gds $(LAYOUT_BUILD)/lvs/retimer.sp
 
 $(LAYOUT_BUILD)/retimer.gds: $(ROOT)/layout/retimer.py $(ROOT)/ip/retimer.sp
 	$(PYTHON_EXE) $(ROOT)/layout/retimer.py
+
+# the schematic that LVS compares: the drawn block carries no wire estimates
+$(LAYOUT_BUILD)/lvs/retimer.sp: $(ROOT)/ip/retimer.sp
+	mkdir -p $(@D)
+	grep -v '^cw_' $< > $@
 
 # the committed picture in doc/
 layout-png: $(ROOT)/layout/retimer.py $(ROOT)/ip/retimer.sp
@@ -18,4 +23,4 @@ layout-png: $(ROOT)/layout/retimer.py $(ROOT)/ip/retimer.sp
 # the arbiter's decision points on the extracted retimer, for the corner
 # parameters of signoff/retimer.toml: make retimer-points CORNER=ss
 retimer-points: layout
-	signoff sim bench/blocks.toml retimer_points --corner $(CORNER)
+	signoff sim bench/drawn.toml retimer_points --corner $(CORNER)

@@ -81,14 +81,21 @@ bench-logic` runs the logic bench. The crossings of the short block benches
 run with `make crossing-NAME CROSSING=ss_cold` (ss_cold, ff_hot_low,
 ss_rc_low, ff_rc_high, from `bench/crossings.toml`). `make behavioural` runs
 the behavioural loop, and `make fitted-tables` refits the logic bench's
-parameter tables from the model bench. `.ci/run` is CI: it builds from
+parameter tables from the model bench. `make layout` draws the retimer into
+`build/layout/retimer.gds` (part of `make all`), `signoff run
+signoff/retimer.toml` checks it (DRC, LVS and row hold_changes on the
+extracted block), and `make retimer-points CORNER=ss` finds the arbiter's
+decision points that the corners of that configuration carry. `.ci/run` is CI: it builds from
 source, runs the tests, runs `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending` and its own CPU time however it
 ends.
 
 The project needs these tools where the machine image puts them: ngspice 45
 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, g++, GNU make, the
-sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+sky130A PDK under `$PDK_ROOT`, the Python in `$PYTHON_EXE` with the `klayout`
+module (which draws the retimer), and `signoff`, the project's sign-off
+command, with the Magic, netgen and KLayout that it runs for DRC, LVS and
+extraction.
 The last line that `signoff run` prints is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending` with its reason.
@@ -101,8 +108,13 @@ behavioural loop, which runs ideal models around the real loop logic. The
 figures of the first table come from the clean-clone CI run of commit 600af89,
 as `signoff run` printed them. They are those of the run of 5fdfdd7 except
 frac_spur_gain, whose samples now take the corner's ring and pump-charge
-decks without mismatch. No block is drawn yet, so no figure comes from
-an extracted layout. The model's jitter is an estimate from simulated
+decks without mismatch. The retimer is drawn (doc/blocks.rst, Retimer
+layout), and its own configuration, `signoff/retimer.toml`, judges the
+extracted block. The benches of `signoff/mikal.toml` still simulate its
+schematic with the wire estimates, so no figure of the first table comes from
+an extracted layout except row hold_changes, which comes from `signoff sim
+signoff/retimer.toml hold` at ss and ff on the drawn block of this commit
+(doc/blocks.rst). The model's jitter is an estimate from simulated
 sensitivities and device noise.
 
 | Row | Limit | tt | ss | ff | Source, bench |
@@ -137,6 +149,7 @@ sensitivities and device noise.
 | dac_charge (own row) | at most 1 unit | 0.54 | 0.65 | 0.77 | schematic, dac |
 | dac_selects (own row) | 0 | 0 | 0 | 0 | schematic, dac |
 | behavioural_spur_gain (own row) | at least 15 dB | 38.6 | no corner | no corner | behavioural |
+| hold_changes (signoff/retimer.toml) | 0 | ss and ff | 0 | 0 | extracted layout, hold |
 
 The frac_spur_gain figures are the least of five mismatch samples at each
 corner, each sample with sixteen units and two retimed paths of its own. The
@@ -256,8 +269,8 @@ The rows still missed are lock at every corner (the pump's charge from the
 late detector, above), the jitter (the ring's bias noise, estimated at
 18.8 ps), and the ring's drift and tuning margin at ss, with their attempts in
 doc/attempts. The hold bench and the model's standby case (row relock), the
-retimer layout (row ref_spur), the logic flow and the datasheet are still to
-come. The logic bench prints its five listed misses, each held at its figure:
+extracted retimer in the loop and dac benches and the reference-spur bench
+(row ref_spur), the logic flow and the datasheet are still to come. The logic bench prints its five listed misses, each held at its figure:
 one trim case at ss and one on the hand-made ff table at the lowest ring gain
 of the sweep, and three older misses on hand-made tables. The block sweeps at
 the crossings (doc/blocks.rst) left the detector's complement skew, the
