@@ -248,8 +248,11 @@ for, so ``ck`` rises 230 ps after ``vco`` at ss, against 119 ps on the
 schematic without wire loads, and ``ckb`` trails ``ck`` by 83 ps instead of
 43 ps.
 
-Bench dac on the drawn block (``signoff sim`` with the retimer's layout key,
-one run a corner) met every row at ss (dac_cancel 21.96 dB, before ``xd4``
+The loop bench at tt on the drawn block (``signoff sim`` with the retimer's
+layout key, before the reset change below) read 89.28 ps, a match of 13.4%
+and 8.85 mW, against 88.5 ps, 13.1% and 8.08 mW on the schematic in the
+clean-clone CI run of 600af89. Bench dac on the drawn block (one run a
+corner) met every row at ss (dac_cancel 21.96 dB, before ``xd4``
 was widened) and missed dac_cancel at tt (-2.66 dB) and ff (-3.99 dB). At tt
 the divider's edge lands 507 to 515 ps after the ring's, near FF2's decision
 point, and in the cycle whose modulus moves it by 8 ps the latency stepped by
@@ -257,7 +260,11 @@ a ring period while the select still held the other path. The held path thus
 decides only a few picoseconds past FF2's point on the drawn block. The same
 bench on the schematic with the new select met dac_cancel at tt (19.59 dB)
 and ss (19.78 dB). At ff the select's reset state lasted into
-the first judged cycle, since it now takes two agreeing picks. The benches of
+the first judged cycle, since it took two agreeing picks, and the same
+happened on the schematic (dac_cancel -3.62 dB). FF3 now holds the pick
+inverted, so it leaves reset opposite to the previous pick and the select,
+and the first vote follows the first pick alone, one divider edge after
+reset as before the change. The benches of
 ``signoff/mikal.toml`` therefore still simulate the schematic, and the pending
 list carries the drawn block's return to the loop.
 
@@ -265,7 +272,9 @@ The arbiter's decision points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The select register takes the majority of the last two picks and its own
-state, so it changes only when two picks in a row agree. Bench ``hold`` holds
+state, so it changes only when two picks in a row agree. FF3 holds the pick
+inverted and ``xpi`` restores it, so after reset the pick stands at 1 and the
+previous pick and the select at 0, and the first vote takes the first pick. Bench ``hold`` holds
 the divider at five phases 1 ps apart across each decision point, three
 reference periods each, with the ring at 1.2 GHz and N = 8. It counts changes
 of the pick within a phase, changes of the select beyond the one at each
@@ -281,16 +290,17 @@ signoff/retimer.toml hold`` at each corner, one run each):
 =========================================== ============ ============
 Figure                                      ss           ff
 =========================================== ============ ============
-FF2's decision point, after the ring's edge 426.58 ps    460.25 ps
+FF2's decision point, after the ring's edge 425.58 ps    460.25 ps
 FF1's decision point                        750.92 ps    806.58 ps
 changes, row ``hold_changes``               0            0
 latency over the windows, ring periods      3.27 to 4.27 2.92 to 3.92
-CPU time of bench ``hold``                  226 s        234 s
+CPU time of bench ``hold``                  223 s        248 s
 =========================================== ============ ============
 
 The same bench on the schematic from before the change, at ss with its points
-at 317.4 and 671.6 ps, counted OLDCOUNT changes: the pick alternated every
-period at FF2's point, and the latency with it.
+at 317.4 and 671.6 ps, counted 22 changes (6 of the pick, 8 of the select and
+8 of the latency): the pick alternated every period at FF2's point, and the
+latency with it.
 
 Crossings
 ---------

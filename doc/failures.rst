@@ -404,6 +404,14 @@ Model, logic bench and CI
   select register now takes the majority of the last two picks and its own
   state, so it changes only when two picks in a row agree, and it and the
   two pick flops run on their own buffers from ``div``. On the schematic
-  before the change, bench ``hold`` (signoff/retimer.toml) counted 24
-  changes at ss with the decision points at 317.4 and 671.6 ps.
+  before the change, bench ``hold`` (signoff/retimer.toml) counted 22
+  changes at ss with the decision points at 317.4 and 671.6 ps, and none on
+  the drawn block after it.
+- With the vote, the select kept its reset state one divider edge longer
+  than before, so bench dac at ff judged its first cycle a ring period late
+  and read dac_cancel -3.62 dB on the schematic. All three vote inputs left
+  reset at 0, so the first pick was outvoted. FF3 now stores the pick
+  inverted, with an inverter after it, so the pick leaves reset at 1 against
+  0 for the previous pick and the select, and the first vote takes the first
+  pick.
 

@@ -170,8 +170,11 @@ xe2 sdn sdp vdd vss retimer_inv2
 * keeps the pick before. The select register takes their majority with its
 * own state at the next rising edge, while both FF5 inputs are low: it
 * changes only when two picks in a row agree, so a divider phase at a
-* decision point cannot make it alternate.
-xff3 g1n sdn sdp rstb pick vdd vss retimer_dff
+* decision point cannot make it alternate. FF3 holds the pick inverted, so
+* that it leaves reset opposite to the other two and the select follows the
+* first pick alone, as a plain register would.
+xff3 g2n sdn sdp rstb pick_n vdd vss retimer_dff
+xpi pick_n pick vdd vss retimer_inv
 xpk pick sdn sdp rstb pick_d vdd vss retimer_dff
 xvote pick pick_d sel_r vote_b vdd vss retimer_maj
 xvi vote_b vote vdd vss retimer_inv
@@ -218,6 +221,7 @@ cw_g1n g1n vss 3f
 cw_g2n g2n vss 2f
 cw_sdn sdn vss 3f
 cw_sdp sdp vss 4f
+cw_pick_n pick_n vss 2f
 cw_pick pick vss 2f
 cw_pick_d pick_d vss 2f
 cw_vote_b vote_b vss 2f
