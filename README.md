@@ -243,6 +243,10 @@ machine for about 38 of its 65 minutes):
 | logic (no corner) | 278 | no corner | no corner |
 | behavioural (no corner) | 65 | no corner | no corner |
 
+`signoff/retimer.toml`, added since, runs bench hold at ss and ff (223 and
+248 CPU s each in `signoff sim` on the drawn block) and DRC, LVS and
+extraction in about 15 s, and its layout fault reruns LVS alone.
+
 The benches took 239 CPU minutes in all, and the whole run, with the build,
 the tests and the three fault runs (512 s on eight cores), 269 CPU minutes
 (`times` at the end of `.ci/run`) in 65 minutes. That is still over the 240
