@@ -1,6 +1,7 @@
 * retimer: dual-edge divider retiming with load-matched phase swap
-* Drawn by layout/retimer.py. The cw_* wire estimates stand in for the drawn
-* wiring where the schematic is simulated, and LVS compares without them.
+* Drawn by layout/retimer.py. The cw_* estimates carry the drawn wiring, set
+* from the extracted block by layout/wire_estimates.py, and LVS compares
+* without them.
 
 * minimum inverter
 .subckt retimer_inv a y vdd vss
@@ -21,9 +22,9 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 .ends
 
 * clock driver
-.subckt retimer_inv6 a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 fF clock net at 30 ps edges
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2x for equal edges
+.subckt retimer_inv12 a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 80 fF of drawn wiring and 35 fF of gates, full swing at ss and -40 C
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2x for equal edges
 .ends
 
 * nand2
@@ -32,7 +33,7 @@ xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 
 xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the series stack
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
-cw_x x vss 2f
+cw_x x vss 0.5f
 .ends
 
 * inverting majority, for the select register's vote
@@ -47,10 +48,10 @@ xpb y1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 xpc y c y2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
 xpd y2 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
 xpe y2 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
-cw_x1 x1 vss 2f
-cw_x2 x2 vss 2f
-cw_y1 y1 vss 2f
-cw_y2 y2 vss 2f
+cw_x1 x1 vss 0.5f
+cw_x2 x2 vss 0.6f
+cw_y1 y1 vss 0.5f
+cw_y2 y2 vss 0.5f
 .ends
 
 * transmission-gate flip-flop, rising edge, clear while rstb is low
@@ -69,11 +70,11 @@ xi2p q s vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.
 xk2 q rstb sf vdd vss retimer_nand2
 xt4n sf ckb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
 xt4p sf ck s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-cw_m m vss 2f
-cw_mb mb vss 2f
-cw_mf mf vss 2f
-cw_s s vss 2f
-cw_sf sf vss 2f
+cw_m m vss 2.0f
+cw_mb mb vss 3.2f
+cw_mf mf vss 0.8f
+cw_s s vss 3.0f
+cw_sf sf vss 2.2f
 .ends
 
 * transmission-gate latch, open while ck is high, clear while rstb is low
@@ -86,9 +87,9 @@ xt2n lf ckb l vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xt2p lf ck l vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
 xon q lb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges the FF5 master within a short low phase
 xop q lb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ charges the FF5 master within a short low phase
-cw_l l vss 2f
-cw_lb lb vss 2f
-cw_lf lf vss 2f
+cw_l l vss 2.0f
+cw_lb lb vss 2.3f
+cw_lf lf vss 0.7f
 .ends
 
 * mux flip-flop, rising edge, clear while rstb is low
@@ -117,14 +118,14 @@ xt4p sf ck s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 
 xo1 qi qn vdd vss retimer_inv2
 xo2 qn q vdd vss retimer_inv4
-cw_x x vss 2f
-cw_m m vss 2f
-cw_mb mb vss 2f
-cw_mf mf vss 2f
-cw_s s vss 2f
-cw_qi qi vss 2f
-cw_sf sf vss 2f
-cw_qn qn vss 2f
+cw_x x vss 1.8f
+cw_m m vss 2.2f
+cw_mb mb vss 3.2f
+cw_mf mf vss 0.8f
+cw_s s vss 3.5f
+cw_qi qi vss 5.0f
+cw_sf sf vss 2.2f
+cw_qn qn vss 2.1f
 .ends
 
 * Divider retiming and phase swap after "A Dual Band 1.8GHz/900MHz, 750kb/s
@@ -134,9 +135,9 @@ cw_qn qn vss 2f
 
 * clocks, ckb one stage behind ck
 xc1 vco ckn vdd vss retimer_inv4
-xc2 ckn ck vdd vss retimer_inv6
+xc2 ckn ck vdd vss retimer_inv12
 xc3 ckn ckd vdd vss retimer_inv4
-xc4 ckd ckb vdd vss retimer_inv6
+xc4 ckd ckb vdd vss retimer_inv12
 
 * divider input and tdel. divd crosses the block to the FF4 pair (14 fF drawn),
 * so xd4 is the wider inverter, which keeps tdel near 0.1 ns at ss.
@@ -200,40 +201,41 @@ xff7 e1 e1 vss vdd ck ckb rstb spare vdd vss retimer_mdff
 xma e0 e1 sw swb ck ckb rstb pha vdd vss retimer_mdff
 xmb e1 e0 sw swb ck ckb rstb phb vdd vss retimer_mdff
 
-* wiring estimate
-cw_ckn ckn vss 2f
-cw_ck ck vss 8f
-cw_ckd ckd vss 2f
-cw_ckb ckb vss 8f
-cw_divn divn vss 3f
-cw_divp divp vss 4f
-cw_dl1 dl1 vss 2f
-cw_divd divd vss 3f
-cw_rstn rstn vss 2f
-cw_rstp rstp vss 2f
-cw_rstb rstb vss 10f
-cw_swn swn vss 2f
-cw_sw sw vss 3f
-cw_swb swb vss 3f
-cw_q1 q1 vss 3f
-cw_q2 q2 vss 3f
-cw_g1n g1n vss 3f
-cw_g2n g2n vss 2f
-cw_sdn sdn vss 3f
-cw_sdp sdp vss 4f
-cw_pick_n pick_n vss 2f
-cw_pick pick vss 2f
-cw_pick_d pick_d vss 2f
-cw_vote_b vote_b vss 2f
-cw_vote vote vss 2f
-cw_sel_r sel_r vss 3f
-cw_sel_f sel_f vss 2f
-cw_q4r q4r vss 2f
-cw_q4f q4f vss 2f
-cw_q4l q4l vss 2f
-cw_e0 e0 vss 4f
-cw_e1 e1 vss 4f
-cw_spare spare vss 2f
-cw_pha pha vss 2f
-cw_phb phb vss 2f
+* drawn wiring
+cw_ckn ckn vss 6.5f
+cw_ck ck vss 59.4f
+cw_ckd ckd vss 4.1f
+cw_ckb ckb vss 63.8f
+cw_ck_ckb ck ckb 20.6f
+cw_divn divn vss 1.5f
+cw_divp divp vss 5.7f
+cw_dl1 dl1 vss 1.4f
+cw_divd divd vss 13.8f
+cw_rstn rstn vss 1.3f
+cw_rstp rstp vss 1.9f
+cw_rstb rstb vss 93.6f
+cw_swn swn vss 1.6f
+cw_sw sw vss 18.5f
+cw_swb swb vss 19.0f
+cw_q1 q1 vss 6.1f
+cw_q2 q2 vss 5.2f
+cw_g1n g1n vss 2.5f
+cw_g2n g2n vss 4.0f
+cw_sdn sdn vss 23.1f
+cw_sdp sdp vss 22.8f
+cw_pick_n pick_n vss 5.9f
+cw_pick pick vss 5.9f
+cw_pick_d pick_d vss 9.2f
+cw_vote_b vote_b vss 2.3f
+cw_vote vote vss 4.5f
+cw_sel_r sel_r vss 12.6f
+cw_sel_f sel_f vss 5.9f
+cw_q4r q4r vss 8.6f
+cw_q4f q4f vss 6.0f
+cw_q4l q4l vss 7.5f
+cw_e0 e0 vss 18.0f
+cw_e1 e1 vss 18.0f
+cw_spare spare vss 0.7f
+cw_pha pha vss 1.3f
+cw_phb phb vss 1.4f
 .ends

@@ -3,7 +3,7 @@
 PYTHON_EXE ?= python3
 LAYOUT_BUILD := $(BUILD)/layout
 
-.PHONY: layout layout-png retimer-points
+.PHONY: layout layout-png retimer-points wire-estimates
 all: layout
 
 layout: $(LAYOUT_BUILD)/retimer.gds $(LAYOUT_BUILD)/lvs/retimer.sp
@@ -24,3 +24,8 @@ layout-png: $(ROOT)/layout/retimer.py $(ROOT)/ip/retimer.sp
 # parameters of signoff/retimer.toml: make retimer-points CORNER=ss
 retimer-points: layout
 	signoff sim bench/drawn.toml retimer_points --corner $(CORNER)
+
+# the schematic's cw_* estimates from the extracted block, after a change of the drawing
+wire-estimates: layout
+	signoff extract signoff/retimer.toml
+	$(PYTHON_EXE) $(ROOT)/layout/wire_estimates.py
