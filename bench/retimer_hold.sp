@@ -66,7 +66,10 @@ xdut vco div swap rst pha phb vddr 0 retimer
 xla pha vdd 0 bench_load
 xlb phb vdd 0 bench_load
 
-.options method=trap
+* At ff the arbiter's decision point moves by a whole 1 ps step between the
+* default reltol and 1e-4, and no further at 1e-5, so both benches of the
+* decision points run at 1e-4.
+.options method=trap reltol=1e-4
 .tran {tper/50} {tstop} 0 {tper/50}
 
 .control
