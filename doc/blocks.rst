@@ -218,24 +218,29 @@ images about the centre of FF5, as are the delay flop and its spare, and
 ``signoff/retimer.toml`` judges the block: zero errors in the kit's KLayout
 deck and in Magic's rules, a match of the extracted netlist with
 ``ip/retimer.sp`` less its ``cw_*`` wire estimates (``make layout`` writes that
-copy to ``build/layout/lvs/``), and row ``hold_changes`` on the extracted
-netlist (capacitance only). The planted fault ``retimer_clock_via`` leaves out
-the via between the clock track and the drop to the phase-A mux flop, which
-LVS reports. The benches of ``signoff/mikal.toml`` still simulate the
-retimer's schematic with its estimates, because the drawn block misses row
-dac_cancel at tt and ff (below and in the pending list).
+copy to ``build/layout/lvs/``), and rows ``hold_changes``, ``spacing`` and
+``spacing_edges`` on the extracted netlist (capacitance only). The planted
+fault ``retimer_clock_via`` leaves out the via between the clock track and the
+drop to the phase-A mux flop, which LVS reports. The benches of
+``signoff/mikal.toml`` simulate the retimer's schematic, whose ``cw_*``
+estimates carry the drawn wiring: ``make wire-estimates`` extracts the block
+and sets each estimate to the net's extracted capacitance (the mean over the
+instances for a net inside a leaf cell, and the coupling of ``ck`` and
+``ckb`` as a capacitor of its own).
 
-Drawn wiring against the estimates that the schematic carried before:
+Drawn wiring of the longest nets, total to every other net:
 
-=============== ============ ===========
-Net             Drawn, fF    Estimate
-=============== ============ ===========
-ck, ckb         79.3, 83.2   8, 8
-e0, e1          18.0, 18.0   4, 4
-sdn, sdp        23.0, 22.4   3, 4
-divd            13.6         3
-sel_r           12.1         3
-=============== ============ ===========
+=============== ================================
+Net             Drawn, fF
+=============== ================================
+ck, ckb         80.0, 84.3 (20.6 between them)
+rstb            93.6
+sdn, sdp        23.1, 22.8
+sw, swb         18.5, 19.0
+e0, e1          18.0, 18.0
+divd            13.8
+sel_r           12.6
+=============== ================================
 
 The extracted ``divd`` at first took 268 ps from ``divp`` at ss, against
 106 ps on the schematic without wire loads. That moved the FF4 pair's own
@@ -243,30 +248,47 @@ decision point into the range where the arbiter selects it, so at a divider
 phase near 320 ps the latency stepped by a ring period with no change of the
 pick. ``xd4`` is now the wider inverter, which gives 200 ps, and the latency
 again steps only where the select changes (coarse sweep at ss, extracted).
-The clock nets carry about twice the load that the ``inv6`` drivers were sized
-for, so ``ck`` rises 230 ps after ``vco`` at ss, against 119 ps on the
-schematic without wire loads, and ``ckb`` trails ``ck`` by 83 ps instead of
-43 ps.
 
-The loop bench at tt on the drawn block (``signoff sim`` with the retimer's
-layout key, before the reset change below) read 89.28 ps, a match of 13.4%
-and 8.85 mW, against 88.5 ps, 13.1% and 8.08 mW on the schematic in the
-clean-clone CI run of 600af89. Bench dac on the drawn block (one run a
-corner) met every row at ss (dac_cancel 21.96 dB, before ``xd4``
-was widened) and missed dac_cancel at tt (-2.66 dB) and ff (-3.99 dB). At tt
-the divider's edge lands 507 to 515 ps after the ring's, near FF2's decision
-point, and in the cycle whose modulus moves it by 8 ps the latency stepped by
-a ring period while the select still held the other path. The held path thus
-decides only a few picoseconds past FF2's point on the drawn block. The same
-bench on the schematic with the new select met dac_cancel at tt (19.59 dB)
-and ss (19.78 dB). At ff the select's reset state lasted into
-the first judged cycle, since it took two agreeing picks, and the same
-happened on the schematic (dac_cancel -3.62 dB). FF3 now holds the pick
-inverted, so it leaves reset opposite to the previous pick and the select,
-and the first vote follows the first pick alone, one divider edge after
-reset as before the change. The benches of
-``signoff/mikal.toml`` therefore still simulate the schematic, and the pending
-list carries the drawn block's return to the loop.
+The clock drivers ``xc2`` and ``xc4`` are 6/12 um, sized for the drawn clock
+nets, which carry about 80 fF of wiring and 35 fF of gates each. Bench
+``spacing`` drives the extracted block as the loop does: a clean ring clock
+(30 ps edges) through the ring's output inverter, the divider at a static
+modulus and the output buffer into 0.5 pF on the same node, and ``pha`` and
+``phb`` loaded by the detectors, with 115 fF on each detector output, and a
+logic input. It runs 1.2 GHz at N = 24 and 1.1625 GHz, the ring frequency of
+N = 23.25, at N = 23, with ``swap`` alternating from cycle to cycle, and
+judges the last three of five divider cycles at each. Row ``spacing`` holds the ``pha`` to ``phb``
+spacing to one ring period within a quarter period, and row
+``spacing_edges`` counts judged cycles without exactly one clean pulse on
+each output. Besides tt, ss and ff it runs at ss, -40 C and 1.71 V (corner
+``ss_cold``), where the clock chain is slowest against the ring period. The
+block has no resistor or MIM, so resistors and capacitors low read the same
+there.
+
+On the extracted block (``signoff sim signoff/retimer.toml spacing``, one run
+at each corner):
+
+=========================================== ========= ========= ========= =========
+Figure                                      tt        ss        ff        ss_cold
+=========================================== ========= ========= ========= =========
+spacing at 1.2 GHz, ring periods            1.0007 to 0.9998 to 1.0004 to 0.9994 to
+                                            1.0011    1.0003    1.0009    1.0003
+spacing at 1.1625 GHz, ring periods         1.0020 to 1.0003 to 1.0005 to 0.9997 to
+                                            1.0024    1.0009    1.0008    1.0004
+edge faults, both frequencies               0         0         0         0
+latency at 1.2 GHz, ring periods            3.95      3.95      2.96      3.99
+``ck`` after the ring's edge, 1.2 GHz       136 ps    174 ps    111 ps    171 ps
+``ckb`` falling after ``ck`` rising         72 ps     100 ps    52 ps     82 ps
+highest ``ck``, 1.2 GHz                     1.84 V    1.75 V    1.93 V    1.76 V
+CPU time of bench ``spacing``               217 s     194 s     248 s     198 s
+=========================================== ========= ========= ========= =========
+
+Bench dac on the drawn block (``signoff sim`` with the retimer's layout key,
+one run a corner) meets every row: dac_cancel reads 21.79, 23.58 and
+23.03 dB at tt, ss and ff, and dac_charge 0.43, 0.42 and 0.56 units. The loop and model
+benches have not run on the drawn block with these clock drivers, so the
+benches of ``signoff/mikal.toml`` still simulate the schematic, and the
+pending list carries the drawn block's return to the loop.
 
 The arbiter's decision points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -283,6 +305,8 @@ points come from ``make retimer-points CORNER=ss`` (``bench/retimer_points.sp``,
 a sweep of a fortieth of a ring period and then of 1 ps a reference period)
 and are parameters of each corner in ``signoff/retimer.toml``. If the block
 moves them, the windows no longer cross them and the bench prints no figure.
+Both benches run at reltol 1e-4, because at the default the solver's error
+moved FF2's point at ff by a whole step of the sweep.
 
 On the extracted block (``make retimer-points`` and ``signoff sim
 signoff/retimer.toml hold`` at each corner, one run each):
@@ -290,11 +314,12 @@ signoff/retimer.toml hold`` at each corner, one run each):
 =========================================== ============ ============
 Figure                                      ss           ff
 =========================================== ============ ============
-FF2's decision point, after the ring's edge 425.58 ps    460.25 ps
-FF1's decision point                        750.92 ps    806.58 ps
+FF2's decision point, after the ring's edge 435.58 ps    462.25 ps
+FF1's decision point                        761.92 ps    793.58 ps
 changes, row ``hold_changes``               0            0
-latency over the windows, ring periods      3.27 to 4.27 2.92 to 3.92
-CPU time of bench ``hold``                  223 s        248 s
+latency over the windows, ring periods      3.16 to 4.17 2.84 to 3.84
+CPU time of bench ``hold``                  98 s         148 s
+CPU time of ``make retimer-points``         271 s        402 s
 =========================================== ============ ============
 
 The same bench on the schematic from before the change, at ss with its points
@@ -351,20 +376,25 @@ power, mW                    2            0.49       0.54       0.52       0.62
 ============================ ============ ========== ========== ========== ==========
 
 Retimer, 1.2 GHz with the divider phase swept over one ring period in 40
-steps and swap toggled every reference period (3.6 to 3.8 CPU minutes):
+steps and swap toggled every reference period, on the schematic with the
+drawn wiring as its estimates and the 6/12 um clock drivers (3.3 to 3.6 CPU
+minutes):
 
 ============================ ============ ========== ========== ========== ==========
 Figure                       Limit        ss_cold    ff_hot_low ss_rc_low  ff_rc_high
 ============================ ============ ========== ========== ========== ==========
 edge faults                  0            0          0          0          0
-pha to phb spacing error     208 ps       2.0 ps     1.3 ps     1.8 ps     1.1 ps
-path mismatch                \-           0.003 ps   0.04 ps    0.03 ps    0.02 ps
-clock to output              \-           422 ps     301 ps     410 ps     254 ps
-latency, ring periods        2.8 to 4.1   3.14 to    2.92 to    3.10 to    2.83 to
-                                          4.11       3.89       4.07       3.81
-reset clears both outputs    yes          yes        yes        yes        yes
-power, mW                    4            0.49       0.53       0.51       0.61
+pha to phb spacing error     208 ps       7.9 ps     1.1 ps     1.8 ps     0.8 ps
+path mismatch                \-           0.80 ps    0.16 ps    0.19 ps    0.13 ps
+clock to output              \-           572 ps     391 ps     536 ps     325 ps
+latency, ring periods        2.8 to 4.1   3.11 to    2.89 to    3.09 to    2.81 to
+                                          4.09       3.87       4.07       3.79
+reset clears both outputs    yes          no         yes        no         yes
+power, mW                    4            1.31       1.36       1.33       1.61
 ============================ ============ ========== ========== ========== ==========
+
+The drawn block itself runs rows ``spacing`` and ``spacing_edges`` at ss,
+-40 C and 1.71 V as a corner of ``signoff/retimer.toml`` (`Retimer layout`_).
 
 Detectors and pump, the sixteen units at code 16 unless noted, with the
 bias (12 to 25 CPU minutes):
@@ -455,9 +485,13 @@ range. These cases miss a limit:
 - The output buffer draws 3.48 mW at ff_rc_high, above its 3 mW at tt,
   because the supply is 1.89 V and the 0.5 pF MIM load of the bench is 11%
   high. The load alone takes 2.4 mW there.
-- The retimer's latency reaches 4.11 ring periods at ss_cold, 0.01 period
-  beyond the 2.8 to 4.1 that the loop's phase margin counts. That costs far
-  less than 0.1 degree.
+- The retimer's outputs clear 1.19 ns after ``rst`` rises at ss (the same
+  sweep at that corner), where the sweep looks for them low from 1 ns on, so
+  the reset check fails at ss_cold and ss_rc_low as well. ``rstb`` carries
+  94 fF of drawn wiring and the clears of twelve flops and a latch from one
+  2/4 um inverter, and falls 478 ps after ``rst``. The contract sets no time
+  for the clear. A wider ``xr3`` is the likely mend. It has not been drawn
+  yet.
 
 Some figures pass but are close to their limits. The op-amp has 106 MHz of
 GBW at ff_hot_low and ss_rc_low, and at ff_hot_low its output range ends at

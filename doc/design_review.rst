@@ -164,4 +164,7 @@ No.  Failing case                                     Severity      Fix         
      the retimer's pick alternates every reference    period of     two in a row agree (majority with its own      five phases 1 ps apart across each decision
      period                                           error at      state), on select clocks buffered apart from   point, three periods each, at ss and ff on
                                                       25 MHz        ``divp``                                       the extracted block
+45   ss, -40 C, 1.2 GHz: drawn clock wiring slows     misses row 3  6/12 um clock drivers, wire estimates from     row ``spacing`` at every corner, ss at -40 C
+     ``ck``, so ``phb`` comes two periods after                     extraction                                     among them
+     ``pha``
 ==== ================================================ ============= ============================================== ==============================================

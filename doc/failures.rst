@@ -168,6 +168,26 @@ Retimer
   legs 0.84 um.
 - Each ``meas`` result printed a ``name = value`` line that signoff collected
   as a figure. The bench keeps its measurements in vectors.
+- At ss, -40 C and 1.71 V the drawn block gave ``phb`` two ring periods
+  after ``pha`` at 1.2 GHz (1.997 to 1.999 periods in bench ``spacing`` on the
+  extracted block, and up to 1.19 at 1.1625 GHz), so the late units would
+  weigh the residue on an edge two periods late. The drawn ``ck`` and ``ckb``
+  carry 80 and 84 fF of wiring, and the ``inv6`` drivers had been sized for
+  the 8 fF that the schematic estimated. ``ck`` rose 242 ps after the ring's
+  edge and peaked at 1.62 V, and the flop chain from FF5 through FF6 to the
+  output flops no longer fit in a ring period. The schematic with the
+  extracted wiring showed the same fault (1.99 periods), but the benches had
+  run the schematic with the old estimates and the drawn block only at ss
+  (105 C) and ff. The clock drivers are now 6/12 um, ``make wire-estimates``
+  sets every ``cw_*`` from the extracted block, and bench ``spacing`` runs
+  the drawn block at every corner, with ss at -40 C among them.
+- With the new clock drivers bench ``hold`` counted one pick change at ff
+  (0, 1, 1 in the held phase that sat on FF2's decision point). The sweep
+  that finds the points put FF2's at 461.25 ps with ngspice's default reltol
+  and at 462.25 ps with 1e-4 and with 1e-5, so at the default the solver's
+  error was a whole 1 ps step of both benches. Both benches now run at
+  reltol 1e-4, the corners carry the points of that sweep, and the hold
+  counts no change at ss or ff.
 
 Op-amp, loop filter and output buffer
 -------------------------------------

@@ -83,9 +83,11 @@ ss_rc_low, ff_rc_high, from `bench/crossings.toml`). `make behavioural` runs
 the behavioural loop, and `make fitted-tables` refits the logic bench's
 parameter tables from the model bench. `make layout` draws the retimer into
 `build/layout/retimer.gds` (part of `make all`), `signoff run
-signoff/retimer.toml` checks it (DRC, LVS and row hold_changes on the
-extracted block), and `make retimer-points CORNER=ss` finds the arbiter's
-decision points that the corners of that configuration carry. `.ci/run` is CI: it builds from
+signoff/retimer.toml` checks it (DRC, LVS and rows hold_changes, spacing
+and spacing_edges on the extracted block), `make retimer-points CORNER=ss`
+finds the arbiter's decision points that the corners of that configuration
+carry, and `make wire-estimates` sets the schematic's wire estimates from the
+extracted block. `.ci/run` is CI: it builds from
 source, runs the tests, runs `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending` and its own CPU time however it
 ends.
@@ -111,10 +113,11 @@ frac_spur_gain, whose samples now take the corner's ring and pump-charge
 decks without mismatch. The retimer is drawn (doc/blocks.rst, Retimer
 layout), and its own configuration, `signoff/retimer.toml`, judges the
 extracted block. The benches of `signoff/mikal.toml` still simulate its
-schematic with the wire estimates, so no figure of the first table comes from
-an extracted layout except row hold_changes, which comes from `signoff sim
-signoff/retimer.toml hold` at ss and ff on the drawn block of this commit
-(doc/blocks.rst). The model's jitter is an estimate from simulated
+schematic with wire estimates, which the run of 600af89 took before they
+were set from the drawn block, so no figure of the first table comes from an
+extracted layout except rows hold_changes, spacing and spacing_edges, which
+come from `signoff sim signoff/retimer.toml` on the drawn block of this
+commit (doc/blocks.rst). The model's jitter is an estimate from simulated
 sensitivities and device noise.
 
 | Row | Limit | tt | ss | ff | Source, bench |
@@ -150,6 +153,8 @@ sensitivities and device noise.
 | dac_selects (own row) | 0 | 0 | 0 | 0 | schematic, dac |
 | behavioural_spur_gain (own row) | at least 15 dB | 38.6 | no corner | no corner | behavioural |
 | hold_changes (signoff/retimer.toml) | 0 | ss and ff | 0 | 0 | extracted layout, hold |
+| spacing (signoff/retimer.toml), also 0.0006 at ss, -40 C | at most 0.25 ring periods | 0.0024 | 0.0009 | 0.0009 | extracted layout, spacing |
+| spacing_edges (signoff/retimer.toml), also at ss, -40 C | 0 | 0 | 0 | 0 | extracted layout, spacing |
 
 The frac_spur_gain figures are the least of five mismatch samples at each
 corner, each sample with sixteen units and two retimed paths of its own. The
@@ -243,9 +248,10 @@ machine for about 38 of its 65 minutes):
 | logic (no corner) | 278 | no corner | no corner |
 | behavioural (no corner) | 65 | no corner | no corner |
 
-`signoff/retimer.toml`, added since, runs bench hold at ss and ff (223 and
-248 CPU s each in `signoff sim` on the drawn block) and DRC, LVS and
-extraction in about 15 s, and its layout fault reruns LVS alone.
+`signoff/retimer.toml`, added since, runs bench hold at ss and ff (98 and
+148 CPU s in `signoff sim` on the drawn block), bench spacing at tt, ss, ff
+and ss at -40 C (194 to 248 CPU s each) and DRC, LVS and extraction in about
+15 s, and its layout fault reruns LVS alone.
 
 The benches took 239 CPU minutes in all, and the whole run, with the build,
 the tests and the three fault runs (512 s on eight cores), 269 CPU minutes
@@ -278,7 +284,8 @@ extracted retimer in the loop and dac benches and the reference-spur bench
 one trim case at ss and one on the hand-made ff table at the lowest ring gain
 of the sweep, and three older misses on hand-made tables. The block sweeps at
 the crossings (doc/blocks.rst) left the detector's complement skew, the
-output buffer's power at ff with res and cap high and the retimer's latency
-at ss and -40 C slightly outside their budgets, which the list also carries.
+output buffer's power at ff with res and cap high slightly outside their
+budgets, and the retimer's outputs clearing 1.19 ns after reset at ss, past
+the 1 ns that its sweep allows, which the list also carries.
 CI takes more than its 240 CPU minutes, with the cost of each bench in the
 table above.
