@@ -283,6 +283,12 @@ highest ``ck``, 1.2 GHz                     1.84 V    1.75 V    1.93 V    1.76 V
 CPU time of bench ``spacing``               217 s     194 s     248 s     198 s
 =========================================== ========= ========= ========= =========
 
+The schematic with these estimates predicts the drawn block. The same deck
+run by hand on ``ip/retimer.sp`` at ss, -40 C reads ``ck`` 162 ps after the
+ring's edge, ``ckb`` 74 ps after ``ck``, and a spacing of 1.0008 to 1.0013
+ring periods at both frequencies, with the latency 0.02 period shorter than on
+the extracted block.
+
 Bench dac on the drawn block (``signoff sim`` with the retimer's layout key,
 one run a corner) meets every row: dac_cancel reads 21.79, 23.58 and
 23.03 dB at tt, ss and ff, and dac_charge 0.43, 0.42 and 0.56 units. The loop and model
