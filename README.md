@@ -107,17 +107,13 @@ failed stands in `signoff/pending` with its reason.
 Every figure below comes from the schematic (kit devices with junction areas
 and estimated wire loads) or from the model fitted to it, except the
 behavioural loop, which runs ideal models around the real loop logic. The
-figures of the first table come from the clean-clone CI run of commit 600af89,
-as `signoff run` printed them. They are those of the run of 5fdfdd7 except
-frac_spur_gain, whose samples now take the corner's ring and pump-charge
-decks without mismatch. The retimer is drawn (doc/blocks.rst, Retimer
-layout), and its own configuration, `signoff/retimer.toml`, judges the
-extracted block. The benches of `signoff/mikal.toml` still simulate its
-schematic with wire estimates, which the run of 600af89 took before they
-were set from the drawn block, so no figure of the first table comes from an
-extracted layout except rows hold_changes, spacing and spacing_edges, which
-come from `signoff sim signoff/retimer.toml` on the drawn block of this
-commit (doc/blocks.rst). The model's jitter is an estimate from simulated
+figures of the first table come from the clean-clone CI run of commit
+43d5761, as `signoff run` printed them. The retimer is drawn (doc/blocks.rst,
+Retimer layout), and its own configuration, `signoff/retimer.toml`, judges
+the extracted block. The benches of `signoff/mikal.toml` still simulate its
+schematic, whose wire estimates are set from the drawn block, so no figure
+of the first table comes from an extracted layout except rows hold_changes,
+spacing and spacing_edges. The model's jitter is an estimate from simulated
 sensitivities and device noise.
 
 | Row | Limit | tt | ss | ff | Source, bench |
@@ -126,16 +122,16 @@ sensitivities and device noise.
 | range_high, highest frequency | at least 1.2 GHz | 1.602 | 1.285 | 1.988 | schematic, vco |
 | band_overlap, least overlap | at least 2% | 17.5 | 15.0 | 21.1 | schematic, vco |
 | jitter, 100 kHz to 25 MHz at N = 23.25 | at most 15 ps | 18.85 (missed) | tt only | tt only | model, model |
-| frac_spur_gain, least of five samples | at least 15 dB | 37.3 | 37.7 | 39.4 | model, model |
+| frac_spur_gain, least of five samples | at least 15 dB | 37.4 | 37.7 | 39.5 | model, model |
 | relock after 1 ms of standby | at most 3 us | not built | not built | not built | model |
 | ref_spur | at most -32 dBc | ss only | not built | ss only | extracted layout, refspur |
-| bandwidth_low after trim | at least 1.6 MHz | 1.79 | 1.70 | 1.95 | model, model |
+| bandwidth_low after trim | at least 1.6 MHz | 1.79 | 1.66 | 1.95 | model, model |
 | bandwidth_high after trim | at most 2.4 MHz | 1.90 | 1.75 | 2.31 | model, model |
-| phase_margin after trim | at least 55 deg | 60.0 | 57.1 | 62.3 | model, model |
-| power at 1.2 GHz | at most 22 mW | 8.08 | tt only | tt only | schematic, loop |
-| model_match, step response | at most 20% | 13.1 | 14.0 | 15.4 | model and schematic, loop |
-| lock_tt, settled phase error | at most 50 ps | 88.5 (missed) | tt only | tt only | schematic, loop |
-| lock, settled phase error | at most 50 ps | 88.5 (missed) | 41.8 | 175.4 (missed) | schematic, loop |
+| phase_margin after trim | at least 55 deg | 59.9 | 57.0 | 62.3 | model, model |
+| power at 1.2 GHz | at most 22 mW | 8.99 | tt only | tt only | schematic, loop |
+| model_match, step response | at most 20% | 13.1 | 14.1 | 17.0 | model and schematic, loop |
+| lock_tt, settled phase error | at most 50 ps | 92.2 (missed) | tt only | tt only | schematic, loop |
+| lock, settled phase error | at most 50 ps | 92.2 (missed) | 43.6 | 168.2 (missed) | schematic, loop |
 | logic_bench, failed checks | 0 | 0 (5 listed misses) | no corner | no corner | model, logic |
 | flow_setup, flow_hold, flow_violations | 0 | not built | not built | not built | flow |
 | pump_filter_charge (own row) | at most 5% | 1.05 | 4.90 | 2.06 | schematic, pump_filter |
@@ -148,8 +144,8 @@ sensitivities and device noise.
 | retimer_edges (own row) | 0 | 0 | 0 | 0 | schematic, dac |
 | loop_clock (own row) | 0 | 0 | 0 | 0 | schematic, dac |
 | divider_pattern (own row) | 0 | 0 | 0 | 0 | schematic, dac |
-| dac_cancel (own row) | at least 15 dB | 19.6 | 18.7 | 17.6 | schematic, dac |
-| dac_charge (own row) | at most 1 unit | 0.54 | 0.65 | 0.77 | schematic, dac |
+| dac_cancel (own row) | at least 15 dB | 25.1 | 18.0 | 19.2 | schematic, dac |
+| dac_charge (own row) | at most 1 unit | 0.30 | 0.61 | 0.74 | schematic, dac |
 | dac_selects (own row) | 0 | 0 | 0 | 0 | schematic, dac |
 | behavioural_spur_gain (own row) | at least 15 dB | 38.6 | no corner | no corner | behavioural |
 | hold_changes (signoff/retimer.toml) | 0 | ss and ff | 0 | 0 | extracted layout, hold |
@@ -167,8 +163,8 @@ per unit of edge offset into the real loop filter (0.87, 0.80 and 0.92 of its
 DC charge at tt, ss and ff) and the tuning path's pole (29, 18 and 84 MHz).
 The trim's constant now counts that loop gain: it is 10% above the value for
 a pump that gives the filter all of its charge, which moved the trimmed loop
-from 1.53 to 2.06 MHz over the corners (the clean-clone CI run of 1991981) to 1.70 to
-2.31 MHz, and the jitter estimate at tt from 20.3 to 18.8 ps with the wider
+from 1.53 to 2.06 MHz over the corners (the clean-clone CI run of 1991981) to 1.66 to
+2.31 MHz (the run of 43d5761), and the jitter estimate at tt from 20.3 to 18.8 ps with the wider
 loop (rtl/README.rst, Pump trim code).
 
 The pump's unit has a cascode in each leg, on levels that a small generator
@@ -193,8 +189,8 @@ responses, each about its own settled error, as a share of the step
 the same corner in the same sign-off run, where that has finished on the same
 netlist, so CI runs those decks once a corner.
 
-The loop settles with a static phase error: about -84 ps at tt, -37 ps at ss
-and -165 ps at ff, where the model, on the offset charge that the pump's
+The loop settles with a static phase error: about -88 ps at tt, -40 ps at ss
+and -155 ps at ff, where the model, on the offset charge that the pump's
 decks measure, settles at +10 ps at tt. The cause is in the pump unit. Its
 path-mux gates take both detectors' signals, and when the late path's
 detector resets, about 1.4 ns after the early edge, it kicks the switch gates
@@ -225,43 +221,46 @@ Other figures of the same CI run:
 | ring phase noise at 1 MHz, dBc/Hz | -79.8 | | | estimate, model |
 | jitter by source: ring, op-amp, bias, pump, reference, residue, ps | 18.8, 0.9, 0.7, 0.4, 0.3, 0.3 | | | estimate, model |
 | kick coverage of a ring period | 0.961 | 0.960 | 0.960 | schematic, model |
-| loop band, trim and preset vctrl | 6, 11, 0.896 V | 0, 15, 0.952 V | 15, 6, 0.923 V | schematic, loop |
-| loop power at 1.2 GHz, mW | 8.08 | 7.24 | 9.17 | schematic, loop |
+| loop band, trim and preset vctrl | 6, 11, 0.896 V | 0, 14, 0.952 V | 15, 7, 0.922 V | schematic, loop |
+| loop power at 1.2 GHz, mW | 8.99 | 8.05 | 10.18 | schematic, loop |
 | pump zero-offset charge into the filter, fC | 1.5 | 1.1 | 1.9 | schematic, pump_filter |
 
-CPU time of each CI bench at each corner, in seconds on one core, from the
-clean-clone CI run of 600af89 (eight cores, with one other simulation on the
-machine for about 38 of its 65 minutes):
+CPU time of each CI bench at each corner, in seconds on one core, as each
+run printed it in the clean-clone CI run of 43d5761 (eight cores, with
+nothing else on the machine):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop, with the model's match | 2289 | 2075 | 2620 |
-| dac | 924 | 798 | 1582 |
-| vco | 118 | 147 | 190 |
-| drift | 180 | 179 | 170 |
-| bias | 21 | 17 | 29 |
-| filter_ac | ss only | 1 | ss only |
-| pump_filter | 208 | 190 | 251 |
-| model, nominal run | 295 | 83 | 133 |
+| loop, with the model's match | 1201 | 1103 | 1433 |
+| dac | 598 | 512 | 855 |
+| vco | 65 | 60 | 88 |
+| drift | 102 | 104 | 105 |
+| bias | 12 | 9 | 18 |
+| filter_ac | ss only | 0.5 | ss only |
+| pump_filter | 114 | 103 | 109 |
+| model, nominal run | 121 | 43 | 56 |
 | model, 105 C run (row relock, no decks yet) | 0 | 0 | 0 |
-| model, five mismatch samples together | 398 | 430 | 695 |
-| logic (no corner) | 278 | no corner | no corner |
-| behavioural (no corner) | 65 | no corner | no corner |
+| model, five mismatch samples together | 184 | 236 | 306 |
+| logic (no corner) | 176 | no corner | no corner |
+| behavioural (no corner) | 42 | no corner | no corner |
 
-`signoff/retimer.toml`, added since, runs bench hold at ss and ff (98 and
-148 CPU s in `signoff sim` on the drawn block), bench spacing at tt, ss, ff
-and ss at -40 C (194 to 248 CPU s each) and DRC, LVS and extraction in about
-15 s, and its layout fault reruns LVS alone.
+`signoff/retimer.toml` runs bench hold at ss and ff (110 and 163 CPU s),
+bench spacing at tt, ss, ff and ss at -40 C (251 to 302 CPU s each) and DRC,
+LVS and extraction in about 15 s, and its layout fault reruns LVS alone.
 
-The benches took 239 CPU minutes in all, and the whole run, with the build,
-the tests and the three fault runs (512 s on eight cores), 269 CPU minutes
-(`times` at the end of `.ci/run`) in 65 minutes. That is still over the 240
-that CI must keep to, which the pending list records with three attempts in
-doc/attempts. Against the run of 5fdfdd7 (356 CPU minutes) the model bench
+The benches of `signoff/mikal.toml` took 129 CPU minutes and those of
+`signoff/retimer.toml` 23, and the whole run, with the build, the tests and
+the three fault runs (256 s on eight cores), 167 CPU minutes (`times` at the
+end of `.ci/run`) in 39 minutes. That is within 240 CPU minutes but over the
+30 minutes that CI aims at, because the mikal benches alone take 28 minutes,
+and the longest of them, the loop bench at ff, runs 24 minutes on one core. The run of 600af89 took 269 CPU
+minutes in 65 minutes with another simulation beside it for most of its time.
+The pending list records the CI time with three attempts in doc/attempts.
+Against the run of 5fdfdd7 (356 CPU minutes) the model bench
 fell from 87 to 34 CPU minutes: its ring tuning, pole, pump-charge, trim and
 filter decks run once a corner without mismatch, and the five samples take
 their logs and run only their own units and divider decks. The loop deck
-(1677 to 2072 CPU s) and the dac bench's sequence deck are about 13,500
+(916 to 1170 CPU s in the run of 43d5761) and the dac bench's sequence deck are about 13,500
 equations each, most of them the sixteen pump units, and their steps are set
 by the ring's edges. A longer time step in the loop deck reads the static
 error 25 ps off for 12% less time. A settling run on a digital ring, divider
@@ -287,5 +286,5 @@ the crossings (doc/blocks.rst) left the detector's complement skew, the
 output buffer's power at ff with res and cap high slightly outside their
 budgets, and the retimer's outputs clearing 1.19 ns after reset at ss, past
 the 1 ns that its sweep allows, which the list also carries.
-CI takes more than its 240 CPU minutes, with the cost of each bench in the
-table above.
+CI takes longer than the 30 minutes that it aims at, with the cost of each
+bench in the table above.
