@@ -118,36 +118,19 @@ seconds=$(awk -F= '/Transient analysis time/ { gsub(/ /, "", $2); v = $2 } END {
 [[ $points =~ ^[0-9]+$ && $seconds =~ ^[0-9.eE+-]+$ ]] || { echo "no time-point count in loop.log" >&2; exit 1; }
 
 # 5. the model on the same phase step. The model's parameters come from the
-# model bench's decks at this corner. Where sign-off's run of the model bench
-# at this corner, on the same netlist and kit, has already written them, they
-# are taken from there; otherwise the decks run here, in a folder of their
+# model bench's decks at this corner, which run here in a folder of their
 # own, from the project's root as sign-off runs them. The first reference
 # cycle is dropped, because the pump was muted in it. A failure here leaves
 # step_err_pct unprinted, so row model_match fails, while the transistor
 # figures above still stand.
 params_cpu=0
-params_shared=0
 match_cpu=0
-same_run_params() {
-  local other=$run/../../model/${SIGNOFF_CORNER:?}
-  # the netlists differ in their title line alone, which names the bench
-  [ -s "$other/params.txt" ] && cmp -s <(tail -n +2 "$other/cells.spice") <(tail -n +2 cells.spice) \
-    && cmp -s "$other/header.spice" header.spice \
-    && grep -qx "corner $SIGNOFF_CORNER" "$other/params.txt" && grep -qx 'seed 0' "$other/params.txt" \
-    && grep -q '^cpu_seconds ' "$other/params.txt" || return 1
-  mkdir -p params && cp "$other/params.txt" params/params.txt
-}
 model_match() {
-  if same_run_params; then
-    params_shared=1
-    progress "the model's parameters from the model bench's run at this corner"
-  else
-    mkdir -p params || return 1
-    progress "the model bench's parameter decks"
-    (cd "$root" && SIGNOFF_DIR=$run/params bash bench/model/run.sh --params-only) > params.out 2> params.err \
-      || { tail -5 params.err >&2; echo "the model's parameter decks failed" >&2; return 1; }
-    params_cpu=$(figure cpu_s params.out) || return 1
-  fi
+  mkdir -p params || return 1
+  progress "the model bench's parameter decks"
+  (cd "$root" && SIGNOFF_DIR=$run/params bash bench/model/run.sh --params-only) > params.out 2> params.err \
+    || { tail -5 params.err >&2; echo "the model's parameter decks failed" >&2; return 1; }
+  params_cpu=$(figure cpu_s params.out) || return 1
   awk '!/^#/ && $1 >= 1' errors.txt > pumped.txt || return 1
   progress "the model on the same step"
   { time "$model" --params params/params.txt --out match --band "$band" --trim "$trim" --compare pumped.txt \
@@ -174,7 +157,6 @@ for name in banks tune trim place loop; do
   echo "${name}_cpu_s = $(deck_cpu $name)"
 done
 echo "params_cpu_s = $params_cpu"
-echo "params_shared = $params_shared"
 echo "match_cpu_s = $match_cpu"
 echo "cpu_s = $(calc "$cpu + $params_cpu + $match_cpu")"
 progress "done"

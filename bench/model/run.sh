@@ -28,10 +28,7 @@ esac
 # Row frac_spur_gain counts the mismatch of the pump units and the two paths,
 # which each run's own units and divider decks carry. The other parameter
 # decks (ring tuning and pole, pump charge, trim and filter) run on the
-# corner's header without mismatch, once a corner in a sign-off run: the first
-# model run at the corner runs them and leaves their logs beside its folder,
-# and the others wait for that and take them. The seed does not count there,
-# as no deck draws a random number with the mismatch off.
+# corner's header without mismatch, in every run.
 corner_header=$header
 if [ -n "$seed" ]; then
   sed -e "1c * $corner" -e 's/^\.param MC_MM_SWITCH=1$/.param MC_MM_SWITCH=0/' -e '/^\.option seed=/d' \
@@ -43,26 +40,6 @@ fi
 corner_models() {
   header=$corner_header models
 }
-corner_logs=(tune_low.log tune_high.log pole.log pole.txt pump.log trim.log filter.log)
-corner_share=$run/../corner_decks_$corner
-corner_inputs() {
-  tail -n +2 "$cells"
-  grep -v '^\.option seed=' "$corner_header"
-  cat "$root/bench/model/run.sh" "$root/ip/cp_dac.sp" "$root/ip/loop_filter.sp" \
-    "$root/ip/mikal_analog.sp" "$root/bench/lib/drivers.sp"
-}
-corner_shared=0
-if ((params_only == 0)); then
-  exec 8>> "$corner_share.lock"
-  flock -x 8
-  if [ -s "$corner_share/inputs" ] && cmp -s "$corner_share/inputs" <(corner_inputs); then
-    for log in "${corner_logs[@]}"; do
-      cp "$corner_share/$log" .
-    done
-    corner_shared=1
-    flock -u 8
-  fi
-fi
 
 half=$(calc "$vdd / 2")
 fref=50e6
@@ -547,7 +524,7 @@ if ((params_only == 0)) && [ -n "$seed" ]; then
   model_cases=(spur)
 fi
 
-((corner_shared)) || spice_each tune_low.sp tune_high.sp
+spice_each tune_low.sp tune_high.sp
 measured tune_low.sp tune_high.sp
 
 # the table, and the band and Vctrl nearest the target. Period is affine in
@@ -654,18 +631,8 @@ EOF
 }
 divider_deck > divider.sp
 
-if ((corner_shared == 0)); then
-  spice_each pole.sp pump.sp trim.sp filter.sp
-fi
+spice_each pole.sp pump.sp trim.sp filter.sp
 measured pole.sp pump.sp trim.sp filter.sp
-if ((params_only == 0 && corner_shared == 0)); then
-  rm -rf "$corner_share.part" "$corner_share"
-  mkdir "$corner_share.part"
-  cp "${corner_logs[@]}" "$corner_share.part/"
-  corner_inputs > "$corner_share.part/inputs"
-  mv "$corner_share.part" "$corner_share"
-  flock -u 8
-fi
 
 # rising crossings of column $1 of a wrdata file
 edges() {
@@ -1044,7 +1011,6 @@ echo "divider_edges_swap0 = $count0"
 echo "divider_edges_swap1 = $count1"
 echo "ring_table_error_pct = $table_error"
 echo "params_cpu_s = $params_cpu"
-echo "corner_decks_shared = $corner_shared"
 
 if ((params_only)); then
   echo "cpu_s = $cpu"

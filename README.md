@@ -154,8 +154,8 @@ sensitivities and device noise.
 
 The frac_spur_gain figures are the least of five mismatch samples at each
 corner, each sample with sixteen units and two retimed paths of its own. The
-samples take the ring, pump-charge, trim and filter decks of their corner
-without mismatch, which run once a corner (bench/model/README.rst). The model's bandwidth,
+samples run the ring, pump-charge, trim and filter decks of their corner
+without mismatch, each sample its own (bench/model/README.rst). The model's bandwidth,
 margin and calibration figures come from a sweep of N = 16 to 24 with a pair
 across a band edge, in which the logic itself searches the band and trims the
 pump. Every target locks at every corner. The model takes the pump's charge
@@ -185,9 +185,8 @@ and judges the last 10. The same run is a phase step from lock, so the loop
 bench locks the model, fitted at its corner, on the same band and trim,
 applies the same step, and prints the largest difference of the two
 responses, each about its own settled error, as a share of the step
-(`step_err_pct`). The model's parameters come from the model bench's run at
-the same corner in the same sign-off run, where that has finished on the same
-netlist, so CI runs those decks once a corner.
+(`step_err_pct`). The model's parameters come from the model bench's decks,
+which the loop bench runs itself at its corner.
 
 The loop settles with a static phase error: about -88 ps at tt, -40 ps at ss
 and -155 ps at ff, where the model, on the offset charge that the pump's
@@ -256,10 +255,7 @@ end of `.ci/run`) in 39 minutes. That is within 240 CPU minutes but over the
 and the longest of them, the loop bench at ff, runs 24 minutes on one core. The run of 600af89 took 269 CPU
 minutes in 65 minutes with another simulation beside it for most of its time.
 The pending list records the CI time with three attempts in doc/attempts.
-Against the run of 5fdfdd7 (356 CPU minutes) the model bench
-fell from 87 to 34 CPU minutes: its ring tuning, pole, pump-charge, trim and
-filter decks run once a corner without mismatch, and the five samples take
-their logs and run only their own units and divider decks. The loop deck
+The loop deck
 (916 to 1170 CPU s in the run of 43d5761) and the dac bench's sequence deck are about 13,500
 equations each, most of them the sixteen pump units, and their steps are set
 by the ring's edges. A longer time step in the loop deck reads the static
