@@ -108,7 +108,8 @@ Every figure below comes from the schematic (kit devices with junction areas
 and estimated wire loads) or from the model fitted to it, except the
 behavioural loop, which runs ideal models around the real loop logic. The
 figures of the first table come from the clean-clone CI run of commit
-43d5761, as `signoff run` printed them. The retimer is drawn (doc/blocks.rst,
+131e98d, as `signoff run` printed them (the run of 43d5761 printed the same
+figures). The retimer is drawn (doc/blocks.rst,
 Retimer layout), and its own configuration, `signoff/retimer.toml`, judges
 the extracted block. The benches of `signoff/mikal.toml` still simulate its
 schematic, whose wire estimates are set from the drawn block, so no figure
@@ -225,38 +226,39 @@ Other figures of the same CI run:
 | pump zero-offset charge into the filter, fC | 1.5 | 1.1 | 1.9 | schematic, pump_filter |
 
 CPU time of each CI bench at each corner, in seconds on one core, as each
-run printed it in the clean-clone CI run of 43d5761 (eight cores, with
-nothing else on the machine):
+run printed it in the clean-clone CI run of 131e98d (eight cores, with
+nothing else on the machine). Every run of the model and loop benches runs
+its own parameter decks:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop, with the model's match | 1201 | 1103 | 1433 |
-| dac | 598 | 512 | 855 |
-| vco | 65 | 60 | 88 |
-| drift | 102 | 104 | 105 |
-| bias | 12 | 9 | 18 |
+| loop, with the model's parameter decks and match | 1235 | 1097 | 1484 |
+| dac | 557 | 483 | 817 |
+| vco | 63 | 58 | 85 |
+| drift | 99 | 104 | 101 |
+| bias | 11 | 9 | 16 |
 | filter_ac | ss only | 0.5 | ss only |
-| pump_filter | 114 | 103 | 109 |
-| model, nominal run | 121 | 43 | 56 |
+| pump_filter | 93 | 83 | 114 |
+| model, nominal run | 115 | 108 | 148 |
 | model, 105 C run (row relock, no decks yet) | 0 | 0 | 0 |
-| model, five mismatch samples together | 184 | 236 | 306 |
-| logic (no corner) | 176 | no corner | no corner |
-| behavioural (no corner) | 42 | no corner | no corner |
+| model, five mismatch samples together | 503 | 474 | 680 |
+| logic (no corner) | 174 | no corner | no corner |
+| behavioural (no corner) | 39 | no corner | no corner |
 
-`signoff/retimer.toml` runs bench hold at ss and ff (110 and 163 CPU s),
-bench spacing at tt, ss, ff and ss at -40 C (251 to 302 CPU s each) and DRC,
+`signoff/retimer.toml` runs bench hold at ss and ff (92 and 140 CPU s),
+bench spacing at tt, ss, ff and ss at -40 C (198 to 245 CPU s each) and DRC,
 LVS and extraction in about 15 s, and its layout fault reruns LVS alone.
 
-The benches of `signoff/mikal.toml` took 129 CPU minutes and those of
-`signoff/retimer.toml` 23, and the whole run, with the build, the tests and
-the three fault runs (256 s on eight cores), 167 CPU minutes (`times` at the
+The benches of `signoff/mikal.toml` took 146 CPU minutes and those of
+`signoff/retimer.toml` 18, and the whole run, with the build, the tests and
+the three fault runs (238 s on eight cores), 179 CPU minutes (`times` at the
 end of `.ci/run`) in 39 minutes. That is within 240 CPU minutes but over the
 30 minutes that CI aims at, because the mikal benches alone take 28 minutes,
 and the longest of them, the loop bench at ff, runs 24 minutes on one core. The run of 600af89 took 269 CPU
 minutes in 65 minutes with another simulation beside it for most of its time.
 The pending list records the CI time with three attempts in doc/attempts.
 The loop deck
-(916 to 1170 CPU s in the run of 43d5761) and the dac bench's sequence deck are about 13,500
+(916 to 1170 CPU s in the run of 43d5761, before it ran its own parameter decks) and the dac bench's sequence deck are about 13,500
 equations each, most of them the sixteen pump units, and their steps are set
 by the ring's edges. A longer time step in the loop deck reads the static
 error 25 ps off for 12% less time. A settling run on a digital ring, divider
